@@ -62,6 +62,9 @@ Rtemp tcorner 0 1meg
 .save @n.xdut.xafe.xafe.xcore.xmsi.nsg13_hv_nmos[ids]
 .save @n.xdut.xafe.xafe.xcore.xmsv.nsg13_hv_nmos[ids]
 .save @n.xdut.xafe.xafe.xcore.xmsf.nsg13_hv_nmos[ids]
+.save @n.xdut.xafe.xafe.xcore.xmst.nsg13_hv_nmos[ids]
+.save @n.xdut.xafe.xafe.xcore.xmsc.nsg13_hv_nmos[ids]
+.save @n.xdut.xafe.xafe.xcore.xmsm.nsg13_hv_nmos[ids]
 
 .control
 set num_threads=1
@@ -74,7 +77,14 @@ tran 5n 21u 0 20n uic
 * counted from the end of the VDDA ramp.
 
 let i_core  = @q.xdut.xafe.xafe.xcore.xq1.qnpn13g2[ic] + @q.xdut.xafe.xafe.xcore.xq1.qnpn13g2[ib]
-let i_start = @n.xdut.xafe.xafe.xcore.xmsi.nsg13_hv_nmos[ids] + @n.xdut.xafe.xafe.xcore.xmsv.nsg13_hv_nmos[ids] + @n.xdut.xafe.xafe.xcore.xmsf.nsg13_hv_nmos[ids]
+* every device that sux drives injects into the core or its bias lines
+let i_start = 0
+let i_start = i_start + abs(@n.xdut.xafe.xafe.xcore.xmsi.nsg13_hv_nmos[ids])
+let i_start = i_start + abs(@n.xdut.xafe.xafe.xcore.xmsv.nsg13_hv_nmos[ids])
+let i_start = i_start + abs(@n.xdut.xafe.xafe.xcore.xmsf.nsg13_hv_nmos[ids])
+let i_start = i_start + abs(@n.xdut.xafe.xafe.xcore.xmst.nsg13_hv_nmos[ids])
+let i_start = i_start + abs(@n.xdut.xafe.xafe.xcore.xmsc.nsg13_hv_nmos[ids])
+let i_start = i_start + abs(@n.xdut.xafe.xafe.xcore.xmsm.nsg13_hv_nmos[ids])
 let last    = length(i_core) - 1
 let i_final = i_core[last]
 let error   = abs(i_core / i_final - 1)
@@ -92,7 +102,7 @@ let thermal_v  = 1.380649e-23 * (temp_c + 273.15) / 1.602176634e-19
 let resistance = (v(xdut.xafe.xafe.xcore.nb)[last] - v(xdut.xafe.xafe.xcore.nc)[last]) / i(vreplica)[last]
 let i_target   = nf * thermal_v * ln(8) / resistance
 let final_error_pct  = 100 * (i_final / i_target - 1)
-let start_branch_pct = 100 * abs(i_start[last]) / i_final
+let start_branch_pct = 100 * i_start[last] / i_final
 let i_core_ua  = i_final * 1e6
 
 * A core that ends off its PTAT point, or whose start-up branch still

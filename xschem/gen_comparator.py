@@ -39,9 +39,11 @@ def dev(kind, name, w, l, d, g, s, b):
     groups[-1]["devices"].append((kind, name, w, l, d, g, s, b))
 
 
-group("Tail", f"{S['nt']} source and cascode units, {S['nt'] * 0.5:g} uA at tt")
+group("Tail", f"{S['nt']} source and cascode units, {S['nt'] * 0.5:g} uA at tt\n"
+              "The tail needs no matching, so its sources are small and keep\n"
+              "the vbp line, which sets the core's start-up, light.")
 for i in range(1, S["nt"] + 1):
-    dev("hvp", f"MT{i}", "5u", "45u", f"t{i}", "vbp", "VDDA", "VDDA")
+    dev("hvp", f"MT{i}", "1u", "9u", f"t{i}", "vbp", "VDDA", "VDDA")
     dev("hvp", f"MC{i}", "5u", "5u", "tail", "vbpc", f"t{i}", "VDDA")
 
 group("Input pair", f"{S['pw']}/{S['pl']} weak inversion, wells on tail")
