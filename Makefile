@@ -2,6 +2,7 @@
 # Makefile  -  WURL-RAMP build, demo and test targets
 # =============================================================================
 
+SHELL    := /bin/bash
 PYTHON   ?= python3
 KIT      := $(PDK_ROOT)/ihp-sg13g2
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
@@ -12,7 +13,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 RUNS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views netlists rtl synth demo test pytest signoff pending clean
+.PHONY: all views netlists rtl synth demo test pytest signoff pending crossings clean
 
 all: views demo
 
@@ -81,6 +82,36 @@ signoff: views
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
+
+# -----------------------------------------------------------------------------
+# Crossings, outside CI
+# -----------------------------------------------------------------------------
+# Each block's shortest bench at the corners that the specification's ranges
+# allow beyond the signed-off three, the model's SOA warnings at ff_hot, a
+# 100 us VDDA ramp, VDDD 100 us after VDDA, and the ripple bench at eight
+# phases. Every run prints into build/crossings/crossings.log.
+
+CROSSING      := signoff sim crossings/crossings.toml -j 2
+CROSS_CORNERS := ss_hot ff_cold ff_hot_3v0 sf fs ff_wcs_passives ss_bcs_passives
+MAIN_CORNERS  := tt ss_cold ff_hot
+
+build/crossings/ripple_phases.sp: benches/ripple.sp
+	@mkdir -p build/crossings
+	sed 's/^set phases_deg = ( 0 180 )$$/set phases_deg = ( 0 45 90 135 180 225 270 315 )/' $< > $@
+	@grep -q '^set phases_deg = ( 0 45 ' $@ || { echo "ripple.sp has no phase list to widen"; rm -f $@; exit 1; }
+
+crossings: views build/crossings/ripple_phases.sp
+	@set -o pipefail; { \
+	for corner in $(CROSS_CORNERS); do \
+	    $(CROSSING) startup loop comparator_delay code_linearity conversion --corner $$corner --out build/crossings/$$corner || exit 1; \
+	done; \
+	$(CROSSING) startup conversion --corner ff_hot_soa --out build/crossings/soa || exit 1; \
+	$(PYTHON) -m wurl_ramp.soa_report build/crossings/soa || exit 1; \
+	for corner in $(MAIN_CORNERS); do \
+	    $(CROSSING) startup --corner $$corner --at tramp=1e-4 --out build/crossings/slow_ramp_$$corner || exit 1; \
+	    $(CROSSING) startup --corner $$corner --at vddd_delay=1e-4 --out build/crossings/vddd_late_$$corner || exit 1; \
+	    $(CROSSING) ripple_phases --corner $$corner --out build/crossings/ripple_$$corner || exit 1; \
+	done; } 2>&1 | tee build/crossings/crossings.log
 
 clean:
 	rm -rf build

@@ -30,9 +30,13 @@ xdut vdda vddd 0 rst_in t0 t1 t2 t3 t4 cmp afe_harness
 
 .control
 set num_threads=1
+
+* Every run ends once the comparator is well past its trip. A stop holds
+* for one run only, so it is set again before each.
 save v(vddd) v(cmp) v(xdut.xafe.xafe.ramp) v(xdut.xafe.xafe.vbe)
 
 option temp = -40
+stop when v(cmp) > 1.0
 tran 2n 24u
 let last = length(time) - 1
 let half = v(vddd)[last] / 2
@@ -43,6 +47,7 @@ let delay = (t_trip - t_cross) * 1e9
 set delay_cold = "$&delay"
 
 option temp = 125
+stop when v(cmp) > 1.0
 tran 2n 24u
 let last = length(time) - 1
 let half = v(vddd)[last] / 2

@@ -10,18 +10,19 @@
 * Supplies and pins
 * ----------------------------------------------------------------------------
 * The run starts from the operating point with VDDA long settled, so rst_n
-* may rise at 1 us. start comes after the 2 us hold. The start-up bench
-* covers the supply ramp.
+* may rise at 0.2 us. start comes after the 2 us hold, and the run ends once
+* done has risen. The start-up bench covers the supply ramp.
 
 .param code = 16
 
 VA     vdda    0 {vdd}
 VD     vddd    0 {vddd}
 Vclk   clk_s   0 pulse(0 {vddd} 1n 0.1n 0.1n 7.7125n 15.625n)
-Rclk   clk_s   clk 50
-Vrstn  rstn_s  0 pwl(0 0 1u 0 1.0002u {vddd})
+Rclk   clk_s   clk 500
+xw_clk clk     0 cparasitic c=40f
+Vrstn  rstn_s  0 pwl(0 0 0.2u 0 0.2002u {vddd})
 Rrstn  rstn_s  rst_n 1k
-Vstart start_s 0 pwl(0 0 3.5u 0 3.5002u {vddd} 4u {vddd} 4.0002u 0)
+Vstart start_s 0 pwl(0 0 2.4u 0 2.4002u {vddd} 2.9u {vddd} 2.9002u 0)
 Rstart start_s start 1k
 Vt0    code_0  0 {vddd * (floor(code / 1)  - 2 * floor(code / 2))}
 Vt1    code_1  0 {vddd * (floor(code / 2)  - 2 * floor(code / 4))}
@@ -34,6 +35,15 @@ Rt2    code_2  t2 1k
 Rt3    code_3  t3 1k
 Rt4    code_4  t4 1k
 
+* pin lines
+xw_rstn  rst_n 0 cparasitic c=20f
+xw_start start 0 cparasitic c=20f
+xw_t0    t0    0 cparasitic c=20f
+xw_t1    t1    0 cparasitic c=20f
+xw_t2    t2    0 cparasitic c=20f
+xw_t3    t3    0 cparasitic c=20f
+xw_t4    t4    0 cparasitic c=20f
+
 xmacro vdda vddd 0 clk rst_n start t0 t1 t2 t3 t4 done busy overflow
 + c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 wurl_ramp_cosim
 
@@ -45,6 +55,9 @@ xmacro vdda vddd 0 clk rst_n start t0 t1 t2 t3 t4 done busy overflow
 set num_threads=1
 save v(vddd) v(start) v(done) v(overflow) v(xmacro.ramp_rst_x) v(xmacro.clk_i) v(xmacro.cmp_i) v(xmacro.xafe.xafe.ramp)
 + v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10)
+
+* done rails at VDDD, which is 1.08 V or more at every corner
+stop when v(done) > 1.0
 tran 10n 24u
 
 * ----------------------------------------------------------------------------

@@ -46,6 +46,9 @@ Rtemp tcorner 0 1meg
 
 .control
 set num_threads=1
+
+* Every run ends once the comparator is well past its trip. A stop holds
+* for one run only, so it is set again before each.
 save v(cmp) v(vss) v(xdut.rst) v(tcorner)
 
 op
@@ -60,12 +63,17 @@ set slope_low = "$&temp_low"
 set slope_high = "$&temp_high"
 
 * ----------------------------------------------------------------------------
-* Quiet run and two ripple phases
+* Quiet run and the ripple phases
 * ----------------------------------------------------------------------------
+* The phases are in degrees of the 20 ns ripple period against the release.
+* make crossings runs a copy of this deck with eight of them.
+
+set phases_deg = ( 0 180 )
 
 alterparam ripple = 0
 reset
 option temp = $corner_temp
+stop when v(cmp) > 0.85
 tran 2n 22u
 let rst_local = v(xdut.rst) - v(vss)
 let cmp_local = v(cmp) - v(vss)
@@ -73,29 +81,27 @@ meas tran t_rel  when rst_local=0.5 fall=1
 meas tran t_trip when cmp_local=0.6 rise=1 td=t_rel
 let ramp = (t_trip - t_rel) * 1e6
 set ramp_quiet = "$&ramp"
+set shift_worst = 0
 
-alterparam ripple = 0.1
-alterparam phase = 0
-reset
-option temp = $corner_temp
-tran 1n 22u
-let rst_local = v(xdut.rst) - v(vss)
-let cmp_local = v(cmp) - v(vss)
-meas tran t_rel  when rst_local=0.5 fall=1
-meas tran t_trip when cmp_local=0.6 rise=1 td=t_rel
-let ramp = (t_trip - t_rel) * 1e6
-set ramp_phase_0 = "$&ramp"
-
-alterparam phase = 10n
-reset
-option temp = $corner_temp
-tran 1n 22u
-let rst_local = v(xdut.rst) - v(vss)
-let cmp_local = v(cmp) - v(vss)
-meas tran t_rel  when rst_local=0.5 fall=1
-meas tran t_trip when cmp_local=0.6 rise=1 td=t_rel
-let ramp = (t_trip - t_rel) * 1e6
-set ramp_phase_180 = "$&ramp"
+foreach phase_deg $phases_deg
+  let phase_s = $phase_deg / 360 * 20e-9
+  alterparam ripple = 0.1
+  alterparam phase = $&phase_s
+  reset
+  option temp = $corner_temp
+  stop when v(cmp) > 0.85
+  tran 1n 22u
+  let rst_local = v(xdut.rst) - v(vss)
+  let cmp_local = v(cmp) - v(vss)
+  meas tran t_rel  when rst_local=0.5 fall=1
+  meas tran t_trip when cmp_local=0.6 rise=1 td=t_rel
+  let shift_phase_ns = ((t_trip - t_rel) * 1e6 - $ramp_quiet) * 1e3
+  echo "shift_ns_$phase_deg = $&shift_phase_ns"
+  if abs(shift_phase_ns) > $shift_worst
+    let shift_abs = abs(shift_phase_ns)
+    set shift_worst = "$&shift_abs"
+  end
+end
 
 * ----------------------------------------------------------------------------
 * Slope from two quiet runs 4 K apart, one-sided at the range ends
@@ -105,6 +111,7 @@ alterparam ripple = 0
 alterparam phase = 0
 reset
 option temp = $slope_low
+stop when v(cmp) > 0.85
 tran 2n 22u
 let rst_local = v(xdut.rst) - v(vss)
 let cmp_local = v(cmp) - v(vss)
@@ -115,6 +122,7 @@ set ramp_cool = "$&ramp"
 
 reset
 option temp = $slope_high
+stop when v(cmp) > 0.85
 tran 2n 22u
 let rst_local = v(xdut.rst) - v(vss)
 let cmp_local = v(cmp) - v(vss)
@@ -128,17 +136,10 @@ set ramp_warm = "$&ramp"
 * ----------------------------------------------------------------------------
 
 let ramp_us_quiet = $ramp_quiet
-let shift_ns_0    = ($ramp_phase_0 - ramp_us_quiet) * 1e3
-let shift_ns_180  = ($ramp_phase_180 - ramp_us_quiet) * 1e3
-let shift_ns      = abs(shift_ns_0)
-if abs(shift_ns_180) > shift_ns
-  let shift_ns = abs(shift_ns_180)
-end
+let shift_ns = $shift_worst
 let us_per_k = ($ramp_warm - $ramp_cool) / 4
 let shift_k  = shift_ns * 1e-3 / abs(us_per_k)
 echo "ramp_us_quiet = $&ramp_us_quiet"
-echo "shift_ns_0 = $&shift_ns_0"
-echo "shift_ns_180 = $&shift_ns_180"
 echo "us_per_k = $&us_per_k"
 echo "shift_ns = $&shift_ns"
 echo "shift_k = $&shift_k"

@@ -6,24 +6,30 @@
 .include $ROOT/spice/wurl_ramp_afe.spice
 .include $ROOT/benches/afe_harness.inc
 
-.param tramp = 1u
+.param tramp      = 1u
+.param vddd_delay = 0
+.csparam ramp_end = {tramp}
+.csparam vddd_on  = {vddd_delay}
+.csparam run_end  = {max(tramp, vddd_delay + 1u) + 20u}
 
 * ----------------------------------------------------------------------------
 * Supplies and pins
 * ----------------------------------------------------------------------------
-* Every node starts at zero with VDDA, which ramps in 1 us. VDDD is already
-* up and holds the ramp in reset, as the sequencer does.
+* Every node starts at zero with VDDA, which ramps in tramp. VDDD is up
+* from the start and holds the ramp in reset, as the sequencer does. make
+* crossings also runs a 100 us ramp, and VDDD rising 100 us after VDDA
+* (vddd_delay), when the ramp clamp alone holds the ramp.
 
 VA   vdda   0 pwl(0 0 {tramp} {vdd})
-VD   vddd   0 {vddd}
+VD   vddd   0 pwl(0 {vddd_delay > 0 ? 0 : vddd} {max(vddd_delay, 1n)} {vddd_delay > 0 ? 0 : vddd}
++                 {max(vddd_delay, 1n) + 1u} {vddd})
 Vlo  code_0 0 0
-Vhi  code_1 0 {vddd}
-Rr   code_1 rst 1k
+Rr   vddd   rst 1k
 Rt0  code_0 t0 1k
 Rt1  code_0 t1 1k
 Rt2  code_0 t2 1k
 Rt3  code_0 t3 1k
-Rt4  code_1 t4 1k
+Rt4  vddd   t4 1k
 
 xdut vdda vddd 0 rst t0 t1 t2 t3 t4 cmp afe_harness
 
@@ -57,7 +63,7 @@ xr16 q15 rm  0 rppd w=1e-6 l=13e-6 b=0 m=1
 Btemp tcorner 0 v = temper
 Rtemp tcorner 0 1meg
 
-.save v(tcorner) v(xdut.xafe.xafe.xcore.nb) v(xdut.xafe.xafe.xcore.nc) i(vreplica)
+.save v(xdut.xafe.xafe.ramp) v(tcorner) v(xdut.xafe.xafe.xcore.nb) v(xdut.xafe.xafe.xcore.nc) i(vreplica)
 .save @q.xdut.xafe.xafe.xcore.xq1.qnpn13g2[ic] @q.xdut.xafe.xafe.xcore.xq1.qnpn13g2[ib]
 .save @n.xdut.xafe.xafe.xcore.xmsi.nsg13_hv_nmos[ids]
 .save @n.xdut.xafe.xafe.xcore.xmsv.nsg13_hv_nmos[ids]
@@ -68,13 +74,14 @@ Rtemp tcorner 0 1meg
 
 .control
 set num_threads=1
-tran 5n 21u 0 20n uic
+tran 5n $&run_end 0 20n uic
 
 * ----------------------------------------------------------------------------
 * Settling
 * ----------------------------------------------------------------------------
 * startup_us is the last exit from 1 % of the final Q1 branch current,
-* counted from the end of the VDDA ramp.
+* counted from the end of the VDDA ramp. The ramp node must stay below the
+* 1.6 V junction limit while VDDD is down.
 
 let i_core  = @q.xdut.xafe.xafe.xcore.xq1.qnpn13g2[ic] + @q.xdut.xafe.xafe.xcore.xq1.qnpn13g2[ib]
 * every device that sux drives injects into the core or its bias lines
@@ -89,7 +96,7 @@ let last    = length(i_core) - 1
 let i_final = i_core[last]
 let error   = abs(i_core / i_final - 1)
 meas tran t_last when error=0.01 fall=last
-let settle_us = (t_last - 1u) * 1e6
+let settle_us = (t_last - ramp_end) * 1e6
 
 * ----------------------------------------------------------------------------
 * Final state against the model
@@ -119,6 +126,9 @@ echo "i_core_ua = $&i_core_ua"
 echo "final_error_pct = $&final_error_pct"
 echo "start_branch_pct = $&start_branch_pct"
 echo "settle_us = $&settle_us"
+let unpowered = time lt vddd_on
+let ramp_unpowered_v = vecmax(v(xdut.xafe.xafe.ramp) * unpowered)
+echo "ramp_unpowered_v = $&ramp_unpowered_v"
 echo "startup_us = $&startup_us"
 .endc
 .end

@@ -35,6 +35,9 @@ Rtemp tcorner 0 1meg
 
 .control
 set num_threads=1
+
+* Every run ends once the comparator is well past its trip. A stop holds
+* for one run only, so it is set again before each.
 save v(cmp) v(xdut.rst) v(tcorner)
 
 op
@@ -55,6 +58,7 @@ set slope_high = "$&temp_high"
 alterparam vset = 3.0
 reset
 option temp = $corner_temp
+stop when v(cmp) > 0.9
 tran 2n 22u
 meas tran t_rel  when v(xdut.rst)=0.5 fall=1
 meas tran t_trip when v(cmp)=0.6 rise=1 td=t_rel
@@ -64,6 +68,7 @@ set ramp_supply_low = "$&ramp"
 alterparam vset = 3.6
 reset
 option temp = $corner_temp
+stop when v(cmp) > 0.9
 tran 2n 22u
 meas tran t_rel  when v(xdut.rst)=0.5 fall=1
 meas tran t_trip when v(cmp)=0.6 rise=1 td=t_rel
@@ -77,6 +82,7 @@ set ramp_supply_high = "$&ramp"
 alterparam vset = 0
 reset
 option temp = $slope_low
+stop when v(cmp) > 0.9
 tran 2n 22u
 meas tran t_rel  when v(xdut.rst)=0.5 fall=1
 meas tran t_trip when v(cmp)=0.6 rise=1 td=t_rel
@@ -85,6 +91,7 @@ set ramp_cool = "$&ramp"
 
 reset
 option temp = $slope_high
+stop when v(cmp) > 0.9
 tran 2n 22u
 meas tran t_rel  when v(xdut.rst)=0.5 fall=1
 meas tran t_trip when v(cmp)=0.6 rise=1 td=t_rel

@@ -113,9 +113,10 @@ text(-100, 40, "half-size dummy on rst_b\n"
                "takes back the switch charge\n"
                "and its VDDD dependence")
 mos("hvp", "MCL", 140, -40, CLAMP, "ramp", "VSS", "VSS", "VDDA")
-text(220, -70, "clamp, one diode on VDDA well\n"
-               "body effect sets about 1.4 V\n"
-               "leaks pA at 0.75 V, 125 C")
+text(220, -70, "clamp, drain on ramp, gate and source on VSS\n"
+               "well on VDDA, so body effect sets about 1.4 V\n"
+               "hot, its drain junction to the well pushes\n"
+               "10 to 14 pA into the ramp")
 for index in range(4):
     cap(f"C0_{index + 1}", 500 + 160 * index, -40, C0_SIDE, "ramp", "VSS")
 text(500, 10, "C0, 4 x 1.40 pF")
