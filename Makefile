@@ -3,8 +3,10 @@
 # =============================================================================
 
 PYTHON   ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KIT      := $(PDK_ROOT)/ihp-sg13g2
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
+MAGICRC  := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 CELL_LIB := $(KIT)/libs.ref/sg13g2_stdcell
 LIBERTY  := $(CELL_LIB)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELLS    := ptat_core vbe_ref ramp_gen comparator
@@ -12,11 +14,11 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 RUNS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views netlists rtl synth demo test pytest signoff pending clean
+.PHONY: all views netlists layout layout-png rtl synth demo test pytest signoff pending clean
 
 all: views demo
 
-views: netlists rtl synth
+views: netlists layout rtl synth
 
 # -----------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -31,6 +33,25 @@ build/xschem/%.spice: xschem/%.sch
 	    --tcl 'set undo_type memory; set top_is_subckt 1' \
 	    -o $(CURDIR)/build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+
+# -----------------------------------------------------------------------------
+# PTAT core layout from Magic
+# -----------------------------------------------------------------------------
+
+layout: build/layout/ptat_core.gds
+
+# Magic stops at the first Tcl error and then reads no more, so the build
+# checks its log for the line that the script prints last.
+build/layout/ptat_core.gds: layout/ptat_core.tcl scripts/gds_fixup.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ptat_core.tcl < /dev/null > build/layout/magic.log 2>&1 || true
+	@grep -q '^wrote build/layout/ptat_core_magic.gds' build/layout/magic.log \
+	    || { grep -i -A5 'error' build/layout/magic.log | head -40; exit 1; }
+	$(KLAYOUT_PYTHON) scripts/gds_fixup.py build/layout/ptat_core_magic.gds $@ ptat_core
+
+# The PNG is committed, so it is remade only on request.
+layout-png: build/layout/ptat_core.gds scripts/plot_layout.py
+	$(KLAYOUT_PYTHON) scripts/plot_layout.py $< ptat_core doc/ptat_core_layout.png
 
 # -----------------------------------------------------------------------------
 # Sequencer for Icarus and as kit cells
