@@ -58,7 +58,7 @@ set free_sizes {
 # The input pair is drawn as separate fingers of one width each.
 set pair_fingers 6
 
-set output [expr {[info exists env(LAYOUT_GDS)] ? $env(LAYOUT_GDS) : "build/layout/ptat_core_magic.gds"}]
+set output build/layout/ptat_core_magic.gds
 
 foreach {name model w l} [concat $core_sizes $free_sizes] {
     set size($name) [list $model $w $l]
@@ -164,12 +164,6 @@ proc pin {name term {where 0}} {
     error "no terminal $term on $name"
 }
 
-proc gate_reach {name} {
-    global device
-    lassign $device($name) x y w l
-    return [expr {$l / 2.0 - 0.26}]
-}
-
 # -----------------------------------------------------------------------------
 # Paint, wires and vias
 # -----------------------------------------------------------------------------
@@ -272,32 +266,6 @@ proc tie_up {net x y} {
     via $net v1 $x $y {0.3 0.3}
     via $net v2 $x $y
 }
-
-# =============================================================================
-# Placement
-# =============================================================================
-
-load ptat_core
-
-# -----------------------------------------------------------------------------
-# Sinks and fold cascodes (bottom left)
-# -----------------------------------------------------------------------------
-# The sinks stand in one column with their gates on nbias. The fold cascodes
-# stand beside them, and f1, f2 and ptg rise in the gap between the two.
-
-set tie_low 1.0
-mos MNC1 3.6 6.0
-mos MNC2 3.6 12.6
-
-set sink_x [expr {10.4 + [half_width MN1]}]
-set y [expr {$tie_low + 0.25 + 0.62 + [half_height MNT]}]
-mos MNT $sink_x $y
-set y [expr {$y + [half_height MNT] + 0.4 + [half_height MN1]}]
-mos MN1 $sink_x $y
-set y [expr {$y + [half_height MN1] + 0.4 + [half_height MN2]}]
-mos MN2 $sink_x $y
-set tie_high [snap [expr {$y + [half_height MN2] + 0.85}]]
-set sink_right [expr {$sink_x + [half_width MN1]}]
 
 # -----------------------------------------------------------------------------
 # Row blocks
@@ -452,6 +420,32 @@ proc rowblock {tag x0 y0 rows order side {bus_at ""}} {
     set block($tag,box) [list $left $y0 $right $y]
 }
 
+# =============================================================================
+# Placement
+# =============================================================================
+
+load ptat_core
+
+# -----------------------------------------------------------------------------
+# Sinks and fold cascodes (bottom left)
+# -----------------------------------------------------------------------------
+# The sinks stand in one column with their gates on nbias. The fold cascodes
+# stand beside them, and f1, f2 and ptg rise in the gap between the two.
+
+set tie_low 1.0
+mos MNC1 3.6 6.0
+mos MNC2 3.6 12.6
+
+set sink_x [expr {10.4 + [half_width MN1]}]
+set y [expr {$tie_low + 0.25 + 0.62 + [half_height MNT]}]
+mos MNT $sink_x $y
+set y [expr {$y + [half_height MNT] + 0.4 + [half_height MN1]}]
+mos MN1 $sink_x $y
+set y [expr {$y + [half_height MN1] + 0.4 + [half_height MN2]}]
+mos MN2 $sink_x $y
+set tie_high [snap [expr {$y + [half_height MN2] + 0.85}]]
+set sink_right [expr {$sink_x + [half_width MN1]}]
+
 # -----------------------------------------------------------------------------
 # Start-up and OTA bias (bottom right)
 # -----------------------------------------------------------------------------
@@ -495,8 +489,9 @@ foreach net $cluster_order {
 # -----------------------------------------------------------------------------
 
 set lower_order {VSS VDDA vbp vbpc nbias ncas pmir ota_out ptg tail f1 f2}
+set base [expr {max($tie_high, [lindex $block(startp,box) 3]) + 1.0}]
 foreach net $lower_order {
-    set lower($net) [expr {$tie_high + 1.0 + 0.6 * [lsearch $lower_order $net]}]
+    set lower($net) [expr {$base + 0.6 * [lsearch $lower_order $net]}]
 }
 set load_bottom [snap [expr {$lower(f2) + 1.0}]]
 
@@ -925,6 +920,11 @@ foreach net {VDDA VSS vbp vbpc ota_out} {
 foreach net {na nb} {
     tag $net m4 [lindex [lsort -real $reach_upper($net)] 0] $upper($net)
 }
+foreach net {nbias ncas pmir tail} {
+    tag $net m4 [lindex [lsort -real $reach_lower($net)] 0] $lower($net)
+}
+lassign $block(startn,bus,sux) x y
+tag sux m3 $x $y
 tag nc m4 $res_x(RU16) $nc_track
 
 # Wires of two nets closer than the layer's spacing are an error of this
