@@ -53,18 +53,40 @@ xr14 q13 q14 0 rppd w=1e-6 l=13e-6 b=0 m=1
 xr15 q14 q15 0 rppd w=1e-6 l=13e-6 b=0 m=1
 xr16 q15 rm  0 rppd w=1e-6 l=13e-6 b=0 m=1
 
+* ----------------------------------------------------------------------------
+* Start-up device replica
+* ----------------------------------------------------------------------------
+* The extracted core numbers its devices anew, so the currents of the six
+* devices that sux drives are read from copies held at their terminal
+* voltages. The copies keep the sizes of MSI, MSV, MSF, MST, MSC and MSM.
+
+Esux   sux_r   0 xdut.xafe.xafe.xcore.sux   0 1
+Evbp   vbp_r   0 xdut.xafe.vbp              0 1
+Evbpc  vbpc_r  0 xdut.xafe.xafe.vbpc        0 1
+Enbias nbias_r 0 xdut.xafe.xafe.xcore.nbias 0 1
+Etail  tail_r  0 xdut.xafe.xafe.xcore.tail  0 1
+Encas  ncas_r  0 xdut.xafe.xafe.xcore.ncas  0 1
+Epmir  pmir_r  0 xdut.xafe.xafe.xcore.pmir  0 1
+Vr_msi vbp_r   d_msi 0
+Vr_msv vbpc_r  d_msv 0
+Vr_msf vdda    d_msf 0
+Vr_mst vdda    d_mst 0
+Vr_msc vdda    d_msc 0
+Vr_msm pmir_r  d_msm 0
+xr_msi d_msi sux_r 0       0 sg13_hv_nmos w=1u l=10u ng=1 m=1
+xr_msv d_msv sux_r 0       0 sg13_hv_nmos w=1u l=4u ng=1 m=1
+xr_msf d_msf sux_r nbias_r 0 sg13_hv_nmos w=1u l=4u ng=1 m=1
+xr_mst d_mst sux_r tail_r  0 sg13_hv_nmos w=2u l=4u ng=1 m=1
+xr_msc d_msc sux_r ncas_r  0 sg13_hv_nmos w=1u l=4u ng=1 m=1
+xr_msm d_msm sux_r 0       0 sg13_hv_nmos w=0.3u l=10u ng=1 m=1
+
 * corner temperature, read back by the control block
 Btemp tcorner 0 v = temper
 Rtemp tcorner 0 1meg
 
 .save v(tcorner) v(xdut.xafe.xafe.xcore.nb) v(xdut.xafe.xafe.xcore.nc) i(vreplica)
 .save @q.xdut.xafe.xafe.xcore.xq1.qnpn13g2[ic] @q.xdut.xafe.xafe.xcore.xq1.qnpn13g2[ib]
-.save @n.xdut.xafe.xafe.xcore.xmsi.nsg13_hv_nmos[ids]
-.save @n.xdut.xafe.xafe.xcore.xmsv.nsg13_hv_nmos[ids]
-.save @n.xdut.xafe.xafe.xcore.xmsf.nsg13_hv_nmos[ids]
-.save @n.xdut.xafe.xafe.xcore.xmst.nsg13_hv_nmos[ids]
-.save @n.xdut.xafe.xafe.xcore.xmsc.nsg13_hv_nmos[ids]
-.save @n.xdut.xafe.xafe.xcore.xmsm.nsg13_hv_nmos[ids]
+.save i(vr_msi) i(vr_msv) i(vr_msf) i(vr_mst) i(vr_msc) i(vr_msm)
 
 .control
 set num_threads=1
@@ -78,13 +100,8 @@ tran 5n 21u 0 20n uic
 
 let i_core  = @q.xdut.xafe.xafe.xcore.xq1.qnpn13g2[ic] + @q.xdut.xafe.xafe.xcore.xq1.qnpn13g2[ib]
 * every device that sux drives injects into the core or its bias lines
-let i_start = 0
-let i_start = i_start + abs(@n.xdut.xafe.xafe.xcore.xmsi.nsg13_hv_nmos[ids])
-let i_start = i_start + abs(@n.xdut.xafe.xafe.xcore.xmsv.nsg13_hv_nmos[ids])
-let i_start = i_start + abs(@n.xdut.xafe.xafe.xcore.xmsf.nsg13_hv_nmos[ids])
-let i_start = i_start + abs(@n.xdut.xafe.xafe.xcore.xmst.nsg13_hv_nmos[ids])
-let i_start = i_start + abs(@n.xdut.xafe.xafe.xcore.xmsc.nsg13_hv_nmos[ids])
-let i_start = i_start + abs(@n.xdut.xafe.xafe.xcore.xmsm.nsg13_hv_nmos[ids])
+let i_start = abs(i(vr_msi)) + abs(i(vr_msv)) + abs(i(vr_msf))
+let i_start = i_start + abs(i(vr_mst)) + abs(i(vr_msc)) + abs(i(vr_msm))
 let last    = length(i_core) - 1
 let i_final = i_core[last]
 let error   = abs(i_core / i_final - 1)
