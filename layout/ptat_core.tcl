@@ -273,7 +273,8 @@ proc tie_up {net x y} {
 # The small devices stand in rows, each over a tie strip. One Metal4 trunk
 # for each net of a row runs over the row itself, every pin rises or drops to
 # it on Metal3, and a Metal3 bus line for each shared net at the block's side
-# joins the rows. Positions follow from the sizes alone.
+# joins the rows. Rows keep to the bus side with their drains toward it, so
+# that the start-up nodes stay short. Positions follow from the sizes alone.
 
 # terminal nets: drain gate source
 array set terminal {
@@ -331,6 +332,7 @@ proc rowblock {tag x0 y0 rows order side {bus_at ""}} {
     set kind [lindex $size([lindex $rows 0 0]) 0]
     set supply [expr {$kind eq "pmos" ? "VDDA" : "VSS"}]
     set gap [expr {$kind eq "pmos" ? 0.3 : 0.6}]
+    set pitch 0.6
 
     # widest row sets the bus
     set widest 0
@@ -365,20 +367,22 @@ proc rowblock {tag x0 y0 rows order side {bus_at ""}} {
 
         set tie_y [expr {$y + 0.45}]
         set k 0
-        foreach net $nets { set track($net) [expr {$y + 1.3 + 0.6 * $k}]; incr k }
+        foreach net $nets { set track($net) [expr {$y + 1.3 + $pitch * $k}]; incr k }
         set tall 0
         foreach name $row { set tall [expr {max($tall, [half_height $name])}] }
-        set height [expr {max(2 * $tall, 0.6 * $k + 0.1)}]
+        set height [expr {max(2 * $tall, $pitch * $k + 0.1)}]
         set center [expr {$y + 1.0 + $height / 2.0}]
 
         # devices and their pins
-        set x $x0
+        set width [expr {-$gap}]
+        foreach name $row { set width [expr {$width + 2 * [half_width $name] + $gap}] }
+        set x [expr {$side eq "right" ? $x0 + $widest - $width : $x0}]
         foreach net $nets {
             set ends($net) [expr {$net in $order ? [list $bus($net)] : {}}]
         }
         foreach name $row {
             set half [half_width $name]
-            mos $name [expr {$x + $half}] $center
+            mos $name [expr {$x + $half}] $center [expr {$side eq "right"}]
             set x [expr {$x + 2 * $half + $gap}]
             foreach term {D G S} net $terminal($name) {
                 lappend ends($net) [rise $net $name $term $track($net)]
