@@ -32,13 +32,22 @@ the generator beside them (`gen_ptat_core.py`, `gen_ramp_gen.py`,
 hand-written. `spice/wurl_ramp_afe.spice` joins the leaves with estimated wire
 loads, and `rtl/wurl_ramp_seq.sv` is the sequencer.
 
+The PTAT core is the one block that is drawn. `layout/ptat_core.tcl` places and
+wires it in Magic from a table of device sizes, and `make layout` writes its GDS
+into `build/layout/`. Q2's eight units surround Q1, the resistor string's halves
+stand mirrored about the array, and the input pair and the branch sources are
+in common centroid. `signoff/ptat_core.toml` checks the drawn core alone (DRC,
+LVS and its loop's phase margin), and every whole-circuit bench simulates its
+extracted netlist in place of the schematic. `doc/ptat_core_layout.png` shows
+the drawing.
+
 ## 2. Results
 
 Every figure below comes from the CI run of 2026-12-24 on a clean clone of the
 first cut (`signoff run signoff/wurl_ramp.toml`, on the schematic: leaves as
 transistors, the sequencer in Icarus through d_cosim, or mapped onto kit cells
-at transistor level for the current). No layout has been drawn, so no figure is
-extracted. Rows whose part is not built yet are listed in `signoff/pending`.
+at transistor level for the current). That run predates the drawn core, so no
+figure is extracted. Rows whose part is not built yet are listed in `signoff/pending`.
 
 | Row | Limit | Figure | Corner | Bench | View |
 |---|---|---|---|---|---|
@@ -64,7 +73,8 @@ second stage and the pin buffers). The last line of that run was SIGNOFF OPEN.
 ## 3. Tools
 
 The project needs the tools of the `chip` machine on the PATH: ngspice 45 with
-d_cosim, xschem, Icarus Verilog, Yosys with read_slang, the IHP SG13G2 kit under
+d_cosim, xschem, Icarus Verilog, Yosys with read_slang, Magic, KLayout with its
+Python module (found through `$PYTHON_EXE`), the IHP SG13G2 kit under
 `$PDK_ROOT`, Python 3.11 with numpy, scipy, pytest and matplotlib, and
 `signoff`, the project's sign-off command (`signoff help`). Only a last line of
 SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every
@@ -76,11 +86,11 @@ Two commands do all the set-up.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the leaves, compiles the sequencer for Icarus, maps it onto sg13g2_stdcell, and runs one conversion at typical, printing the count and the reading |
+| `make` | netlists the leaves, draws the PTAT core, compiles the sequencer for Icarus, maps it onto sg13g2_stdcell, and runs one conversion at typical, printing the count and the reading |
 | `make test` | runs pytest, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
-`.ci/run` installs the Python packages, builds every view from source and calls
-`make test`. It fails on SIGNOFF FAIL and prints `signoff/pending` on every run.
+`make layout-png` redraws the committed picture of the core. `.ci/run` installs
+the Python packages, builds every view from source and calls `make test`. It fails on SIGNOFF FAIL and prints `signoff/pending` on every run.
 
 ## 5. Bench times
 
