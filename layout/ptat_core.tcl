@@ -55,7 +55,8 @@ set free_sizes {
     MSM      nmos   0.3    10
 }
 
-# The input pair is drawn as separate fingers of one width each.
+# The input pair is drawn as separate fingers of one width, an even number
+# of them a side.
 set pair_fingers 6
 
 set output build/layout/ptat_core_magic.gds
@@ -323,36 +324,32 @@ proc rise {net name term y} {
     return [lindex $point 0]
 }
 
-# rowblock TAG X0 Y0 ROWS BUS SIDE: ROWS lists the devices of each row from
-# the bottom, BUS the nets that leave a row, in bus order, and SIDE the side
-# of the bus (for left, X0 is the right edge of the rows). Sets block(TAG,..)
-# with the extent and each bus line.
-proc rowblock {tag x0 y0 rows order side {bus_at ""}} {
+proc row_width {row gap} {
+    set width [expr {-$gap}]
+    foreach name $row { set width [expr {$width + 2 * [half_width $name] + $gap}] }
+    return $width
+}
+
+# rowblock TAG X0 Y0 ROWS BUS ?BUS_X?: ROWS lists the devices of each row
+# from the bottom and BUS the nets that leave a row, in bus order. The bus
+# stands right of the rows, or at BUS_X. Sets block(TAG,...) with the extent,
+# the rows' own extent and each bus line.
+proc rowblock {tag x0 y0 rows order {bus_at ""}} {
     global size terminal block
     set kind [lindex $size([lindex $rows 0 0]) 0]
     set supply [expr {$kind eq "pmos" ? "VDDA" : "VSS"}]
     set gap [expr {$kind eq "pmos" ? 0.3 : 0.6}]
     set pitch 0.6
 
-    # widest row sets the bus
     set widest 0
-    foreach row $rows {
-        set width [expr {-$gap}]
-        foreach name $row { set width [expr {$width + 2 * [half_width $name] + $gap}] }
-        set widest [expr {max($widest, $width)}]
-    }
-    set count [llength $order]
-    if {$side eq "left"} {
-        set x0 [expr {$x0 - $widest}]
+    foreach row $rows { set widest [expr {max($widest, [row_width $row $gap])}] }
+    if {$bus_at eq ""} {
+        set bus_at [expr {$x0 + $widest + 1.4}]
     }
     foreach net $order {
-        set k [lsearch $order $net]
-        set bus($net) [expr {$side eq "right" ? $x0 + $widest + 1.4 + 0.7 * $k : $x0 - 1.4 - 0.7 * $k}]
-        if {$bus_at ne ""} { set bus($net) [expr {$bus_at + 0.7 * $k}] }
+        set bus($net) [expr {$bus_at + 0.7 * [lsearch $order $net]}]
     }
-    set tie_x [expr {$side eq "right" ? $x0 + $widest + 0.6 : $x0 - 0.6}]
-    set left [expr {$side eq "right" ? $x0 - 1.0 : $bus([lindex $order end]) - 0.2}]
-    set right [expr {$side eq "right" ? $bus([lindex $order end]) + 0.2 : $x0 + $widest + 1.0}]
+    set tie_x [expr {$x0 + $widest + 0.6}]
 
     set y $y0
     array unset reach
@@ -373,16 +370,14 @@ proc rowblock {tag x0 y0 rows order side {bus_at ""}} {
         set height [expr {max(2 * $tall, $pitch * $k + 0.1)}]
         set center [expr {$y + 1.0 + $height / 2.0}]
 
-        # devices and their pins
-        set width [expr {-$gap}]
-        foreach name $row { set width [expr {$width + 2 * [half_width $name] + $gap}] }
-        set x [expr {$side eq "right" ? $x0 + $widest - $width : $x0}]
+        # devices and their pins, drains toward the bus
+        set x [expr {$x0 + $widest - [row_width $row $gap]}]
         foreach net $nets {
             set ends($net) [expr {$net in $order ? [list $bus($net)] : {}}]
         }
         foreach name $row {
             set half [half_width $name]
-            mos $name [expr {$x + $half}] $center [expr {$side eq "right"}]
+            mos $name [expr {$x + $half}] $center 1
             set x [expr {$x + 2 * $half + $gap}]
             foreach term {D G S} net $terminal($name) {
                 lappend ends($net) [rise $net $name $term $track($net)]
@@ -421,7 +416,8 @@ proc rowblock {tag x0 y0 rows order side {bus_at ""}} {
             wire $net m3 $bus($net) [lindex $ys 0] $bus($net) [lindex $ys end]
         }
     }
-    set block($tag,box) [list $left $y0 $right $y]
+    set block($tag,box) [list [expr {$x0 - 1.0}] $y0 [expr {$bus([lindex $order end]) + 0.2}] $y]
+    set block($tag,rows) [list $x0 [expr {$x0 + $widest}]]
 }
 
 # =============================================================================
@@ -470,16 +466,15 @@ set pmos_rows {
 }
 set widest 0
 foreach row [concat $nmos_rows $pmos_rows] {
-    set width 0
-    foreach name $row { set width [expr {$width + 2 * [half_width $name] + 0.6}] }
-    set widest [expr {max($widest, $width)}]
+    set widest [expr {max($widest, [row_width $row 0.6])}]
 }
 set cluster_bus [expr {$cluster_x + $widest + 1.4}]
-rowblock startn $cluster_x 0.0 $nmos_rows $cluster_order right $cluster_bus
+rowblock startn $cluster_x 0.0 $nmos_rows $cluster_order $cluster_bus
 lassign $block(startn,box) - - - top
-rowblock startp $cluster_x [expr {$top + 0.7}] $pmos_rows $cluster_order right $cluster_bus
-lassign $block(startp,box) left bottom right top
-rect nwell [expr {$left - 0.2}] [expr {$bottom - 0.1}] [expr {$cluster_x + $widest}] $top
+rowblock startp $cluster_x [expr {$top + 0.7}] $pmos_rows $cluster_order $cluster_bus
+lassign $block(startp,box) - bottom - top
+lassign $block(startp,rows) left right
+rect nwell [expr {$left - 1.2}] [expr {$bottom - 0.1}] [expr {$right + 0.7}] $top
 foreach net $cluster_order {
     if {[info exists block(startn,bus,$net)] && [info exists block(startp,bus,$net)]} {
         lassign $block(startn,bus,$net) x - low
@@ -509,23 +504,18 @@ set load_rows {
     {MLCB MLB MTC MT}
     {MPV}
 }
-rowblock load 1.0 $load_bottom $load_rows $load_order right
-lassign $block(load,box) left bottom right top
-set x [expr {$left + 1.0}]
-foreach row $load_rows {
-    set width 0
-    foreach name $row { set width [expr {$width + 2 * [half_width $name] + 0.3}] }
-    set x [expr {max($x, $left + 1.0 + $width)}]
-}
-rect nwell [expr {$left - 0.2}] [expr {$bottom - 0.1}] [expr {$x + 0.7}] $top
+rowblock load 1.0 $load_bottom $load_rows $load_order
+lassign $block(load,box) - bottom right top
+lassign $block(load,rows) x1 x2
+rect nwell [expr {$x1 - 1.2}] [expr {$bottom - 0.1}] [expr {$x2 + 0.7}] $top
 set load_top $top
 set load_right $right
 
 # -----------------------------------------------------------------------------
 # Input pair (middle right)
 # -----------------------------------------------------------------------------
-# Six fingers a side in the order ABBA ABBA ABBA share one centroid. The
-# well is the tail's, tied at both ends of the fingers.
+# The fingers stand in the order ABBA ABBA ..., so both sides share one
+# centroid. The well is the tail's, tied along both ends of the fingers.
 
 lassign $size(MI1) - pair_w pair_l
 set finger [list pmos [expr {$pair_w / $pair_fingers}] $pair_l]
@@ -548,7 +538,7 @@ set pair_bus(nb)   [expr {$pair_left - 2.1}]
 set pair_bus(na)   [expr {$pair_left - 1.4}]
 foreach net {tail f1 f2 na nb} { set ends($net) [list $pair_bus($net)] }
 
-set order {A B B A A B B A A B B A}
+set order [string repeat "A B B A " [expr {$pair_fingers / 2}]]
 set count(A) 0
 set count(B) 0
 for {set k 0} {$k < 2 * $pair_fingers} {incr k} {
@@ -600,7 +590,7 @@ set top_bottom [snap [expr {$upper(vbpc) + 0.6}]]
 # -----------------------------------------------------------------------------
 # Q2's eight units stand around Q1. The string's two halves stand left and
 # right of the array, mirrored about its centre, with a dummy at each outer
-# end. Every npn13G2 is the kit's own cell; its base and collector are joined
+# end. Every npn13G2 is the kit's own cell. Its base and collector are joined
 # on Metal1 beside the emitter, on the left for Q2 and on the right for Q1.
 
 set array_x 28.5
@@ -704,10 +694,15 @@ foreach name {RD1 RD2} {
     lappend reach_upper(VSS) $x
 }
 
-# substrate tie under the array, on the emitter lines
-ptie VSS [expr {$array_x - $npn_dx - 3.0}] [expr {$array_x + $npn_dx + 3.0}] $array_tie
-foreach i {-1 0 1} {
-    tie_up VSS [expr {$array_x + $i * $npn_dx}] $array_tie
+# substrate ties below and above the array, on the emitter lines
+set array_high [expr {$array_y + $npn_dy + 3.78 + 0.6}]
+foreach y [list $array_tie $array_high] {
+    ptie VSS [expr {$array_x - $npn_dx - 3.0}] [expr {$array_x + $npn_dx + 3.0}] $y
+    foreach i {-1 0 1} {
+        set x [expr {$array_x + $i * $npn_dx}]
+        tie_up VSS $x $y
+        wire VSS m3 $x [expr {$array_y + $npn_dy}] $x $y
+    }
 }
 
 # -----------------------------------------------------------------------------
@@ -868,7 +863,7 @@ foreach net {VDDA vbp vbpc} {
 # MIM capacitors
 # -----------------------------------------------------------------------------
 # Both stand over devices. The Metal5 bottom plate reaches VSS through a via4
-# onto the VSS trunk beneath it; the top plate leaves on a TopMetal1 tab to a
+# onto the VSS trunk beneath it. The top plate leaves on a TopMetal1 tab to a
 # Metal5 island over its own trunk, outside the bottom plate.
 
 proc mim {name x y net tab_x} {
