@@ -16,9 +16,10 @@ xramp       VDDA VDDD VSS vbp vbpc rst trim0 trim1 trim2 trim3 trim4 ramp ramp_g
 xcomparator VDDA VDDD VSS vbp vbpc ramp vbe cmp                      comparator
 
 * estimated wire loads
+* The drawn core's extraction holds its own nets, ota_out among them, so
+* only the lines between the blocks are estimated here.
 xw_vbp   vbp   VSS cparasitic c=60f
 xw_vbpc  vbpc  VSS cparasitic c=60f
-xw_ota   ota_out VSS cparasitic c=10f
 xw_ramp  ramp  VSS cparasitic c=25f
 xw_vbe   vbe   VSS cparasitic c=25f
 xw_rst   rst   VSS cparasitic c=15f
