@@ -6,22 +6,23 @@
 .include $ROOT/spice/wurl_ramp_afe.spice
 .include $ROOT/benches/wurl_ramp_gates.inc
 
-.option reltol=1e-3
-
 * ----------------------------------------------------------------------------
 * Supplies and pins
 * ----------------------------------------------------------------------------
 * The run starts from the operating point with VDDA long settled, so
 * rst_n and start come early and the window from start to done holds one
-* conversion and nothing else. The clock drives the input buffer straight
-* from its source: a 50 ohm series resistor into a few fF made a node of
-* sub-ps time constant that stopped the run with "timestep too small".
-* The sequencer as cells costs about 2 minutes a microsecond, so reltol
-* is 1e-3 here; an average current needs no finer step.
+* conversion and nothing else. The sequencer as cells is the slow part of
+* this run, so reltol is 1e-3 here; an average current needs no finer step.
+*
+* Every pin is fed through its driver's resistance into its line's own
+* capacitance. Through 50 ohm alone, with no line, the clock node stopped
+* the run with "timestep too small".
 
 VA     vdda    0 {vdd}
 VD     vddd    0 {vddd}
-Vclk   clk     0 pulse(0 {vddd} 1n 0.1n 0.1n 7.7125n 15.625n)
+Vclk   clk_s   0 pulse(0 {vddd} 1n 0.1n 0.1n 7.7125n 15.625n)
+Rclk   clk_s   clk 500
+xw_clk clk     0 cparasitic c=40f
 Vrstn  rstn_s  0 pwl(0 0 0.2u 0 0.2002u {vddd})
 Rrstn  rstn_s  rst_n 1k
 Vstart start_s 0 pwl(0 0 0.5u 0 0.5002u {vddd} 0.6u {vddd} 0.6002u 0)
@@ -34,13 +35,30 @@ Rt2    code_0  t2 1k
 Rt3    code_0  t3 1k
 Rt4    code_1  t4 1k
 
+* pin lines
+xw_rstn  rst_n 0 cparasitic c=20f
+xw_start start 0 cparasitic c=20f
+xw_t0    t0    0 cparasitic c=20f
+xw_t1    t1    0 cparasitic c=20f
+xw_t2    t2    0 cparasitic c=20f
+xw_t3    t3    0 cparasitic c=20f
+xw_t4    t4    0 cparasitic c=20f
+
 xmacro vdda vddd 0 clk rst_n start t0 t1 t2 t3 t4 done busy overflow wurl_ramp_gates
-Cdone  done 0 5f
+xw_done done 0 cparasitic c=5f
+
+* With the sequencer as cells, gmin stepping failed on the core's npn and
+* the transient operating point ran out of steps. A 1e15 ohm shunt at every
+* node, 3 fA at VDDA, lets gmin stepping finish.
+.option reltol=1e-3 rshunt=1e15
 
 .control
 set num_threads=1
 save v(vddd) v(done) v(start) i(va) i(vd)
-tran 10n 15.5u
+
+* done rails at VDDD, so the run can end once it passes 1.0 V
+stop when v(done) > 1.0
+tran 10n 16u
 
 * ----------------------------------------------------------------------------
 * Average over the conversion

@@ -61,3 +61,42 @@ drives the buffer straight from its source, and the cells alone then ran
 reltol 1e-3 (4500 equations, most of the time in the transistor models), so
 the bench starts the conversion at 0.5 us from the operating point instead
 of 3.5 us.
+
+6. Start-up overshoot
+=====================
+
+The core took 4.85 us to settle at ss_cold, and its current overshot to
+about seven times its final value after the injector let go. At release the
+fold cascode bias ncas was still near ground and the load mirror gate pmir
+near VDDA, so the OTA could pull vbp down but not up, and the core ran on
+until ncas and pmir came up through their own 0.3 uA bias lines. Two devices
+on sux now precharge them while the injector runs (MSC lifts ncas, MSM turns
+the load mirror on), and the injector is half as wide. The comparator's three
+tail sources, which need no matching, went from 5u/45u to 1u/9u, which took
+675 um2 of gate off the vbp line and raised the loop's unity-gain frequency
+from 107 to 155 kHz at ss_cold (phase margin 72 to 64 degrees). Start-up is
+then 2.75, 3.42 and 2.75 us at tt, ss_cold and ff_hot (startup bench,
+schematic).
+
+What is left is the loop's own settling, with a time constant of about 1 us
+at ss_cold, so the 2 us target is not reached. A larger OTA bias current
+(MPN 2.2u and 3.5u) raised the unity-gain frequency to 190 and 270 kHz but
+cut the phase margin to 60 and 46 degrees and made start-up ring longer. The
+self-biased OTA's bias lines carry about 4 pF of sink gates on nbias, and
+their poles near 200 kHz sit under the unity-gain frequency once it is raised.
+A pulled-down ptg (the tail mirror) during injection made start-up slower
+at every corner and was dropped.
+
+7. Current bench operating point
+================================
+
+The clock of the current bench drove the first kit cell straight from an
+ideal source. Fed instead through 500 ohm into 40 fF of clock line, as a
+clock buffer drives its net, and with every other pin fed through 1 kOhm into
+20 fF, the bench's operating point failed: gmin stepping and source stepping
+stopped on the core's npn, whose nodes went to NaN, and ngspice fell back on a
+transient operating point. One such run looked five times faster (37 s of CPU
+for 1.2 us against 180 s), but its supply currents at the start were NaN and
+the core had not started, so the speed was that of a dead circuit. A shunt
+of 1e15 ohm at every node (.option rshunt), 3 fA at VDDA, lets gmin stepping
+finish. The conversion bench, with the sequencer in Icarus, needs no shunt.
