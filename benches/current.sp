@@ -9,31 +9,32 @@
 * ----------------------------------------------------------------------------
 * Supplies and pins
 * ----------------------------------------------------------------------------
-* The run starts from the operating point with VDDA long settled, so
-* rst_n and start come early and the window from start to done holds one
-* conversion and nothing else. The sequencer as cells is the slow part of
-* this run, so reltol is 1e-3 here; an average current needs no finer step.
+* Every node starts at zero and both supplies ramp in 1 us, as at power-up.
+* rst_n stays low for 5 us after VDDA is up, as the port table asks, and
+* start comes just after the 2 us hold, so the window from start to done
+* holds one conversion and nothing else. The sequencer as cells is the slow
+* part of this run, so reltol is 1e-3 here; an average current needs no finer
+* step.
 *
 * Every pin is fed through its driver's resistance into its line's own
 * capacitance. Through 50 ohm alone, with no line, the clock node stopped
 * the run with "timestep too small".
 
-VA     vdda    0 {vdd}
-VD     vddd    0 {vddd}
+VA     vdda    0 pwl(0 0 1u {vdd})
+VD     vddd    0 pwl(0 0 1u {vddd})
 Vclk   clk_s   0 pulse(0 {vddd} 1n 0.1n 0.1n 7.7125n 15.625n)
 Rclk   clk_s   clk 500
 xw_clk clk     0 cparasitic c=40f
-Vrstn  rstn_s  0 pwl(0 0 0.2u 0 0.2002u {vddd})
+Vrstn  rstn_s  0 pwl(0 0 6u 0 6.0002u {vddd})
 Rrstn  rstn_s  rst_n 1k
-Vstart start_s 0 pwl(0 0 0.5u 0 0.5002u {vddd} 0.6u {vddd} 0.6002u 0)
+Vstart start_s 0 pwl(0 0 8.3u 0 8.3002u {vddd} 8.8u {vddd} 8.8002u 0)
 Rstart start_s start 1k
 Vlo    code_0  0 0
-Vhi    code_1  0 {vddd}
 Rt0    code_0  t0 1k
 Rt1    code_0  t1 1k
 Rt2    code_0  t2 1k
 Rt3    code_0  t3 1k
-Rt4    code_1  t4 1k
+Rt4    vddd    t4 1k
 
 * pin lines
 xw_rstn  rst_n 0 cparasitic c=20f
@@ -47,10 +48,7 @@ xw_t4    t4    0 cparasitic c=20f
 xmacro vdda vddd 0 clk rst_n start t0 t1 t2 t3 t4 done busy overflow wurl_ramp_gates
 xw_done done 0 cparasitic c=5f
 
-* With the sequencer as cells, gmin stepping failed on the core's npn and
-* the transient operating point ran out of steps. A 1e15 ohm shunt at every
-* node, 3 fA at VDDA, lets gmin stepping finish.
-.option reltol=1e-3 rshunt=1e15
+.option reltol=1e-3
 
 .control
 set num_threads=1
@@ -58,7 +56,7 @@ save v(vddd) v(done) v(start) i(va) i(vd)
 
 * done rails at VDDD, so the run can end once it passes 1.0 V
 stop when v(done) > 1.0
-tran 10n 16u
+tran 10n 22u uic
 
 * ----------------------------------------------------------------------------
 * Average over the conversion

@@ -156,3 +156,72 @@ with the shortest simulation that could show it.
        0.05 % at every corner, and the first cut gives 0.0027 % at ff_hot.
        The model's C(code) from ramp_gen's own runs comes with the model.
      - code_linearity row; model part listed in signoff/pending
+
+3. Review of the first cut
+==========================
+
+The first cut was reviewed at the state in which it first passed CI. The
+review read the four leaf netlists, the benches, the sequencer and the pending
+list, ran CI on a clean clone, and ran DC and transient checks of its own. It
+found no circuit fault. Ramp-node leakage stays below 3.1e-4 of I_ramp (ff,
+125 C), the ramp and threshold copies match within about 1 ppm, and the
+comparator's input stage keeps its headroom at ss, -40 C and 3.0 V. The cases
+below were found and fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R3.1
+     - The current bench drove the clock input straight from an ideal
+       source, with no source impedance and no line.
+     - minor
+     - Every bench pin is fed through its driver's resistance into its
+       line's capacitance: the clock through 500 ohm into 40 fF, the other
+       logic pins through 1 kOhm into 20 fF of the kit's cparasitic. The
+       current bench then needed a node shunt for its operating point, see
+       the design failures, section 7.
+     - current, conversion and cold_conversion benches, and every bench on
+       the front-end harness
+   * - R3.2
+     - Start-up at ss_cold was 4.85 us against the 5 us limit, and a drawn
+       core adds capacitance on every node of the loop.
+     - serious
+     - START_UP_FIX
+     - startup row at every corner, on the extracted core
+   * - R3.3
+     - The start-up bench's check that the start-up branch ends below
+       0.05 % of the core current left out MST, the tail precharge.
+     - serious
+     - The check sums every device that sux drives (MSI, MSV, MSF, MST, MSC
+       and MSM), read from replicas held at their terminal voltages because
+       the extracted core numbers its devices anew.
+     - startup row; the planted start-up fault
+   * - R3.4
+     - The conversion bench ran tt at 27 C twice, once for the row
+       conversion and once for conversion_tt.
+     - minor
+     - Both rows are locked, and signoff runs a bench once for each row's
+       conditions, so the second run stays and is listed as a tool row in
+       signoff/pending. Every conversion now starts 1.1 us earlier and ends
+       when done rises, so the repeated run costs CONV_CPU CPU-minutes.
+     - conversion bench times in the README
+   * - R3.5
+     - The comment on the ramp clamp MCL did not describe the device.
+     - minor
+     - The comment now says that its drain is the ramp, gate and source are
+       VSS and its well is at VDDA, and that hot its drain junction pushes
+       10 to 14 pA into the ramp.
+     - ramp_gen sheet
+   * - R3.6
+     - Outside the two phases of the ripple row the shift reached twice the
+       row's figure at ff_hot, so two phases do not bound it.
+     - serious
+     - The ripple bench takes its phases from one list, and make crossings
+       runs it with eight phases at every corner. RIPPLE_FIX
+     - ripple_shift row at every corner; eight-phase runs in doc/crossings.rst
