@@ -44,7 +44,8 @@ and what covers it now. A bench or row named here is in
      - serious
      - Source units of 225 um2 (sigma 0.3 mV), OTA pair of 450 um2, sinks
        of 504 um2. Insertion counts fitted over codes.
-     - not built: trim_error_mismatch row with the model bench
+     - trim_error_mismatch row, model bench with 16 samples at tt, I_ramp
+       from ramp_gen's own current in each sample
    * - DR4
      - The ripple target equalled the whole 0.2 K limit at 125 C.
      - serious
@@ -141,10 +142,11 @@ with the shortest simulation that could show it.
      - The comparator's delay is held at every corner by two rows of the
        project's own, the worst delay at -40 and 125 C (at most 40 ns) and
        its change over that range (at most 20 ns). At ss_cold the first cut
-       gives 35.7 ns and 4.5 ns. Fitting the delay and offset into the model
-       comes with the model.
-     - comparator_delay and comparator_delay_spread rows; model part listed
-       in signoff/pending
+       gives 35.7 ns and 4.5 ns. The model bench takes the offset and the
+       delay at the ramp slopes of codes 0 and 31 at five temperatures from
+       -40 to 125 C, at every corner.
+     - comparator_delay and comparator_delay_spread rows; trim_error row
+       through the model bench
    * - R2.2
      - An off trim bit still loads the ramp through its switch, so a
        straight line fitted over the codes misstates C at the chosen code.
@@ -154,5 +156,8 @@ with the shortest simulation that could show it.
        parasitics scale with the weight. The worst residual of C(code) from
        a straight line over codes 0, 1, 2, 4, 8, 16 and 31 is held at
        0.05 % at every corner, and the first cut gives 0.0027 % at ff_hot.
-       The model's C(code) from ramp_gen's own runs comes with the model.
-     - code_linearity row; model part listed in signoff/pending
+       The model bench takes C(code) for all 32 codes from AC runs of the
+       front end and adds the ramp node's excess capacitance over its swing.
+     - code_linearity row; trim_error row through the model bench, whose
+       ratios C(0)/C(16) and C(31)/C(16) agree with the code_linearity
+       transient at tt to 1e-4

@@ -61,3 +61,18 @@ drives the buffer straight from its source, and the cells alone then ran
 reltol 1e-3 (4500 equations, most of the time in the transistor models), so
 the bench starts the conversion at 0.5 us from the operating point instead
 of 3.5 us.
+
+6. Offset sweep stopped at the comparator's trip
+================================================
+
+The model bench first took the comparator's offset from a DC sweep of the
+held ramp node, 2 mV steps and then 40 uV steps around the crossing. In one
+of 16 mismatch samples the fine sweep at 125 C stopped with 'timestep too
+small' at the point next to the trip, and the operating-point fallbacks
+failed there as well. The comparator's output jumps within a few uV, so a
+sweep point that lands on the jump can leave Newton's method with no
+solution. The same point passed when the sweep was run alone, so the failure
+hung on the state that the earlier analyses left. The offset is now taken
+from a transient that sweeps the held node at 0.5 mV/us, whose time step
+follows the jump.
+

@@ -53,6 +53,11 @@ def conversion_deck(root, header, netlist, folder, code, temp_c):
     link.symlink_to(vvp)
     body = body.replace(f'sim_args=["{vvp}"]', 'sim_args=["./sequencer.vvp"]')
     body = body.replace(".control\n", f".control\noption temp = {temp_c}\n", 1)
+    return with_models(body, header, netlist)
+
+
+def with_models(body, header, netlist):
+    """A deck with sign-off's models and cells read in after its title."""
     title, _, rest = body.partition("\n")
     return f"{title}\n.include {header}\n.include {netlist}\n{rest}\n"
 
@@ -71,7 +76,9 @@ def start(folder, deck_text, pdk_root):
     (folder / ".spiceinit").write_text(spiceinit(pdk_root))
     (folder / "run.sp").write_text(deck_text)
     log = open(folder / "run.log", "w")
-    return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    # ngspice's notes go to stderr unbuffered, so stdout is line-buffered to
+    # keep them from splitting a printed figure in the shared log.
+    return subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
 
 
 def log_figures(log, names):

@@ -2,6 +2,8 @@
 # trim.py  -  two-insertion trim and the reading
 # ============================================================================
 
+from dataclasses import dataclass
+
 import numpy as np
 
 from .measure import MeasureError
@@ -9,6 +11,15 @@ from .measure import MeasureError
 KELVIN = 273.15
 TARGET_COUNT = 686
 CODES = range(32)
+FIRST_INSERTION_C = 25
+SECOND_INSERTION_C = 125
+
+# Design constants for an untrimmed reading, from the model bench at tt
+# without mismatch, schematic: code 16, N1 = 691.601 at 25 C and
+# N2 = 406.571 at 125 C.
+NOMINAL_CODE   = 16
+NOMINAL_SLOPE  = 338354.47
+NOMINAL_OFFSET = -443.245
 
 
 def fit_codes(codes, counts):
@@ -46,3 +57,32 @@ def reading(count, slope, offset):
     if count == offset:
         raise MeasureError("the count equals the offset")
     return slope / (count - offset) - KELVIN
+
+
+# ----------------------------------------------------------------------------
+# Two insertions over every code
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Trim:
+    code: int
+    first_count: float
+    second_count: float
+    slope: float
+    offset: float
+
+
+def two_insertions(count_at, codes=CODES):
+    """Trim from count_at(code, temp_c): the code and N1 at 25 C, N2 at 125 C,
+    both counts taken from a straight line over the codes."""
+    codes = list(codes)
+    code, first = choose_code(codes, [count_at(code, FIRST_INSERTION_C) for code in codes])
+    slope, intercept = fit_codes(codes, [count_at(code, SECOND_INSERTION_C) for code in codes])
+    second = slope * code + intercept
+    a, b = two_point(first, FIRST_INSERTION_C, second, SECOND_INSERTION_C)
+    return Trim(code, first, second, a, b)
+
+
+def reading_errors(count_at, code, slope, offset, temps_c):
+    """Reading less true temperature, in K, at each temperature."""
+    return [reading(count_at(code, temp_c), slope, offset) - temp_c for temp_c in temps_c]

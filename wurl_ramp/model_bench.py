@@ -1,0 +1,111 @@
+# ============================================================================
+# model_bench.py  -  block runs, conversion model and trim
+# ============================================================================
+
+import resource
+import sys
+import time
+from pathlib import Path
+
+from . import model, spice_run, trim
+from .measure import MeasureError, read_wrdata, worst
+
+DECK = Path("benches") / "model_blocks.sp"
+SWEEP_FILE = "ramp_temp.txt"
+SWING_MV = range(0, 901, 100)
+COMPARATOR_POINTS = 5
+READING_TEMPS_C = range(-40, 126, 5)
+CHECK_CODE = 16
+CHECK_TEMP_C = 27
+
+
+# ----------------------------------------------------------------------------
+# Block figures from the run
+# ----------------------------------------------------------------------------
+
+def figure_names():
+    names = ["ota_offset_mv"] + [f"cap_pf_code{code}" for code in model.CODES]
+    names += [f"swing_cap_pf_mv{level}" for level in SWING_MV]
+    for point in range(1, COMPARATOR_POINTS + 1):
+        names += [f"comparator_{name}_{point}" for name in ("temp_c", "offset_mv", "delay_low_ns", "delay_high_ns")]
+    return names
+
+
+def read_blocks(folder):
+    """Block figures and the OTA offset in mV from a finished run folder."""
+    folder = Path(folder)
+    found = spice_run.log_figures(folder / "run.log", figure_names())
+    if not (folder / SWEEP_FILE).is_file():
+        raise MeasureError(f"the run wrote no {SWEEP_FILE} in {folder}")
+    temps, columns = read_wrdata(folder / SWEEP_FILE, ["ramp_current", "vbe"])
+
+    def series(name, scale):
+        return tuple(found[f"comparator_{name}_{point}"] * scale for point in range(1, COMPARATOR_POINTS + 1))
+
+    blocks = model.Blocks(
+        sweep_c=tuple(float(temp) for temp in temps),
+        ramp_current_a=tuple(float(current) for current in columns["ramp_current"]),
+        vbe_v=tuple(float(level) for level in columns["vbe"]),
+        cap_f=tuple(found[f"cap_pf_code{code}"] * 1e-12 for code in model.CODES),
+        swing_v=tuple(level * 1e-3 for level in SWING_MV),
+        swing_cap_f=tuple(found[f"swing_cap_pf_mv{level}"] * 1e-12 for level in SWING_MV),
+        comparator_c=series("temp_c", 1.0),
+        offset_v=series("offset_mv", 1e-3),
+        delay_low_s=series("delay_low_ns", 1e-9),
+        delay_high_s=series("delay_high_ns", 1e-9),
+    )
+    return blocks, found["ota_offset_mv"]
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def main():
+    started = time.monotonic()
+    settings = spice_run.environment()
+    root = Path.cwd()
+    folder = Path(settings["SIGNOFF_DIR"]) / "blocks"
+
+    deck = spice_run.with_models(spice_run.inline(root / DECK, root), settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"])
+    process = spice_run.start(folder, deck, settings["PDK_ROOT"])
+    if process.wait() != 0:
+        raise MeasureError(f"ngspice exited with {process.returncode} in {folder}")
+    blocks, ota_offset_mv = read_blocks(folder)
+
+    def count_at(code, temp_c):
+        return model.count(blocks, code, temp_c)
+
+    # two insertions, then readings over the range
+    fitted = trim.two_insertions(count_at)
+    errors = trim.reading_errors(count_at, fitted.code, fitted.slope, fitted.offset, READING_TEMPS_C)
+
+    # design constants, no trim; the figure is the signed error of largest size
+    untrimmed = trim.reading_errors(count_at, trim.NOMINAL_CODE, trim.NOMINAL_SLOPE, trim.NOMINAL_OFFSET, READING_TEMPS_C)
+
+    print(f"code = {fitted.code}")
+    print(f"first_count = {fitted.first_count:.3f}")
+    print(f"second_count = {fitted.second_count:.3f}")
+    print(f"slope_a = {fitted.slope:.2f}")
+    print(f"offset_b = {fitted.offset:.3f}")
+    for label, temp_c in (("cold", -40), ("first", 25), ("hot", 125)):
+        print(f"ramp_us_{label} = {model.ramp_time(blocks, fitted.code, temp_c) * 1e6:.4f}")
+    print(f"ramp_us_code{CHECK_CODE}_{CHECK_TEMP_C}c = {model.ramp_time(blocks, CHECK_CODE, CHECK_TEMP_C) * 1e6:.4f}")
+    threshold = model.vbe(blocks, trim.FIRST_INSERTION_C) + model.comparator_offset(blocks, trim.FIRST_INSERTION_C)
+    print(f"swing_excess_ff = {model.swing_excess(blocks, threshold) * 1e15:.2f}")
+    print(f"cap_ratio_0 = {blocks.cap_f[0] / blocks.cap_f[CHECK_CODE]:.5f}")
+    print(f"cap_ratio_31 = {blocks.cap_f[-1] / blocks.cap_f[CHECK_CODE]:.5f}")
+    print(f"trim_error_k = {max(abs(error) for error in errors):.4f}")
+    print(f"untrimmed_k = {worst(untrimmed):.4f}")
+    print(f"ota_offset_mv = {ota_offset_mv:.5f}")
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"wall_s = {time.monotonic() - started:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"model_bench: {error}")
