@@ -156,9 +156,11 @@ with the shortest simulation that could show it.
        parasitics scale with the weight. The worst residual of C(code) from
        a straight line over codes 0, 1, 2, 4, 8, 16 and 31 is held at
        0.05 % at every corner, and the first cut gives 0.0027 % at ff_hot.
-<<<<<<< HEAD
-       The model's C(code) from ramp_gen's own runs comes with the model.
-     - code_linearity row; model part listed in signoff/pending
+       The model bench takes C(code) for all 32 codes from AC runs of the
+       front end and adds the ramp node's excess capacitance over its swing.
+     - code_linearity row; trim_error row through the model bench, whose
+       ratios C(0)/C(16) and C(31)/C(16) agree with the code_linearity
+       transient at tt to 1e-4
 
 3. Review of the first cut
 ==========================
@@ -228,10 +230,3 @@ below were found and fixed.
      - The ripple bench takes its phases from one list, and make crossings
        runs it with eight phases at every corner. RIPPLE_FIX
      - ripple_shift row at every corner; eight-phase runs in doc/crossings.rst
-=======
-       The model bench takes C(code) for all 32 codes from AC runs of the
-       front end and adds the ramp node's excess capacitance over its swing.
-     - code_linearity row; trim_error row through the model bench, whose
-       ratios C(0)/C(16) and C(31)/C(16) agree with the code_linearity
-       transient at tt to 1e-4
->>>>>>> model-bench

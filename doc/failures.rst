@@ -62,7 +62,6 @@ reltol 1e-3 (4500 equations, most of the time in the transistor models), so
 the bench starts the conversion at 0.5 us from the operating point instead
 of 3.5 us.
 
-<<<<<<< HEAD
 6. Start-up overshoot
 =====================
 
@@ -101,7 +100,7 @@ for 1.2 us against 180 s), but its supply currents at the start were NaN and
 the core had not started, so the speed was that of a dead circuit. A shunt
 of 1e15 ohm at every node (.option rshunt), 3 fA at VDDA, lets gmin stepping
 finish. The conversion bench, with the sequencer in Icarus, needs no shunt.
-=======
+
 8. Offset sweep stopped at the comparator's trip
 ================================================
 
@@ -115,5 +114,3 @@ solution. The same point passed when the sweep was run alone, so the failure
 hung on the state that the earlier analyses left. The offset is now taken
 from a transient that sweeps the held node at 0.5 mV/us, whose time step
 follows the jump.
-
->>>>>>> model-bench
