@@ -16,7 +16,7 @@ set core_sizes {
     MCA2     pmos   5      5
     MCB1     pmos   5      5
     MCB2     pmos   5      5
-    MT       pmos   6      9
+    MT       pmos   6.4    9
     MTC      pmos   6      2
     MI1      pmos   150    3
     MI2      pmos   150    3
@@ -24,8 +24,8 @@ set core_sizes {
     MN2      nmos   12     42
     MNC1     nmos   5      5
     MNC2     nmos   5      5
-    MLA      pmos   3      27
-    MLB      pmos   3      27
+    MLA      pmos   2      18
+    MLB      pmos   2      18
     MLCA     pmos   3      3
     MLCB     pmos   3      3
     MNT      nmos   3      42
@@ -39,14 +39,14 @@ set core_sizes {
 
 # OTA bias and start-up: placed and wired from these sizes alone
 set free_sizes {
-    MPN      pmos   1.75   9
-    MNB      nmos   6      42
+    MPN      pmos   2      18
+    MNB      nmos   2.9    42
     MPK      pmos   0.5    9
     MNK      nmos   0.5    32
     MSS      pmos   1      18
     MSD      nmos   0.5    5
     MSR      nmos   2      2
-    MSP      pmos   0.3    30
+    MSP      pmos   0.3    20
     MSI      nmos   1      10
     MSF      nmos   1      4
     MSV      nmos   1      4

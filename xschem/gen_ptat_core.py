@@ -24,16 +24,16 @@ PINS = {
 S = dict(
     unit_w="5u", unit_l="45u", casc_w="5u", casc_l="5u",
     res_w="1e-6", res_l="13e-6", res_n=16,
-    tail_w="6u", tail_l="9u", tailc_w="6u", tailc_l="2u",
+    tail_w="6.4u", tail_l="9u", tailc_w="6u", tailc_l="2u",
     pair_w="150u", pair_l="3u",
     sink_w="12u", sink_l="42u",
     ncas_w="5u", ncas_l="5u",
-    load_w="3u", load_l="27u", loadc_w="3u", loadc_l="3u",
-    nb_w="1.75u", nb_l="9u", nt_w="3u", nt_l="42u", pt_w="1u", pt_l="9u", nbd_w="6u", nbd_l="42u",
+    load_w="2u", load_l="18u", loadc_w="3u", loadc_l="3u",
+    nb_w="2u", nb_l="18u", nt_w="3u", nt_l="42u", pt_w="1u", pt_l="9u", nbd_w="2.9u", nbd_l="42u",
     nk_w="0.5u", nk_l="9u", nkd_w="0.5u", nkd_l="32u",
     vbpc_w="1u", vbpc_l="30u",
     sense_w="1u", sense_l="18u", sensed_w="0.5u", sensed_l="5u",
-    rel_w="2u", rel_l="2u", pull_w="0.3u", pull_l="30u",
+    rel_w="2u", rel_l="2u", pull_w="0.3u", pull_l="20u",
     inj_w="1u", inj_l="10u", pre_w="1u", pre_l="4u", vpd_w="1u", vpd_l="4u", nv_w="1u", nv_l="5u",
     tpre_w="2u", tpre_l="4u", cpre_w="1u", cpre_l="4u", mpre_w="0.3u", mpre_l="10u",
     tailcap_side="36.5e-6", ncascap_side="18.3e-6",
@@ -91,7 +91,7 @@ for i in range(1, n + 1):
 res("res", "RD2", "VSS", "VSS", "dummy")
 
 # OTA tail and input pair
-mos("ota", PMOS, "MT", S["tail_w"], S["tail_l"], "tc", "ptg", "VDDA", "VDDA", "tail, 6x mirror, 3 uA sets loop bandwidth")
+mos("ota", PMOS, "MT", S["tail_w"], S["tail_l"], "tc", "ptg", "VDDA", "VDDA", "tail, 6.4x mirror, 3.4 uA sets loop bandwidth")
 mos("ota", PMOS, "MTC", S["tailc_w"], S["tailc_l"], "tail", "vbpc", "tc", "VDDA", "tail cascode")
 mos("ota", PMOS, "MI1", S["pair_w"], S["pair_l"], "f1", "nb", "tail", "tail", "input +, R branch, 450 um2")
 mos("ota", PMOS, "MI2", S["pair_w"], S["pair_l"], "f2", "na", "tail", "tail", "input -, Q1 branch, 450 um2")
@@ -112,8 +112,8 @@ mos("ota", PMOS, "MLCB", S["loadc_w"], S["loadc_l"], "ota_out", "vbpc", "lb", "V
 # bias lines from vbp
 mos("bias", NMOS, "MNT", S["nt_w"], S["nt_l"], "ptg", "nbias", "VSS", "VSS", "tail follows the sinks")
 mos("bias", PMOS, "MPT", S["pt_w"], S["pt_l"], "ptg", "ptg", "VDDA", "VDDA", "tail mirror diode")
-mos("bias", PMOS, "MPN", S["nb_w"], S["nb_l"], "nbias", "vbp", "VDDA", "VDDA", "1 uA, half the sink current")
-mos("bias", NMOS, "MNB", S["nbd_w"], S["nbd_l"], "nbias", "nbias", "VSS", "VSS", "half-width sink diode")
+mos("bias", PMOS, "MPN", S["nb_w"], S["nb_l"], "nbias", "vbp", "VDDA", "VDDA", "0.56 uA, about a quarter of the sink current")
+mos("bias", NMOS, "MNB", S["nbd_w"], S["nbd_l"], "nbias", "nbias", "VSS", "VSS", "sink diode, 4x narrower than a sink")
 mos("bias", PMOS, "MPK", S["nk_w"], S["nk_l"], "ncas", "vbp", "VDDA", "VDDA", "0.3 uA to ncas")
 mos("bias", NMOS, "MNK", S["nkd_w"], S["nkd_l"], "ncas", "ncas", "VSS", "VSS", "fold nodes 0.5 to 0.75 V")
 cap("bias", "CK", "ncas", "VSS", S["ncascap_side"], "0.5 pF, ncas held to VSS against ripple")
