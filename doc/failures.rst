@@ -61,3 +61,96 @@ drives the buffer straight from its source, and the cells alone then ran
 reltol 1e-3 (4500 equations, most of the time in the transistor models), so
 the bench starts the conversion at 0.5 us from the operating point instead
 of 3.5 us.
+
+6. Start-up on the extracted core
+=================================
+
+On the extracted core the start-up took 3.49 us at tt, 4.44 us at ss_cold
+and 4.54 us at ff_hot (schematic 2.74, 3.41 and 2.73 us), against the 2 us
+design target. The drawn core's wiring adds about 45 fF to sux, so the
+injector lets go about 0.2 us later, with the core current 50 to 200 % above
+its final value and vbp 0.15 to 0.25 V low. The OTA cannot pull vbp back at
+once. Its tail, precharged by MST, sits up to 0.4 V below its operating
+point, and ptg is still high, so the input pair is off for up to 1 us and
+the output sits still. The loop then settles from an error of 13 to 27 %
+with its 155 kHz unity-gain frequency. A current kick on vbp from the
+operating point showed the same loop's own settling: 1.3 us from a 10 %
+error to 1 %.
+
+The attempts are listed below. The figures of the middle rows come from
+hand runs of the start-up and loop decks of `signoff sim
+signoff/wurl_ramp.toml` with device sizes edited in the extracted netlist.
+The first and last rows come from `signoff sim signoff/wurl_ramp.toml
+startup loop` on the drawn core. Every figure is extracted.
+
+======================================  ======================  =====================
+Change                                  Start-up, us            Phase margin, deg
+                                        tt / ss_cold / ff_hot   tt / ss_cold / ff_hot
+======================================  ======================  =====================
+none                                    3.49 / 4.44 / 4.54      61.3 / 61.9 / 61.3
+MSP 0.3/15 (stronger pull-up)           3.11 / 4.98 / 2.93      unchanged
+MSI 2/10 (stronger injector)            5.43 / 5.94 / 4.14      unchanged
+MSR 1/2 (weaker release)                3.41 / 5.43 / 3.24      unchanged
+ptg pulled down by sux, 0.3/30          3.21 / 3.90 / 6.25      unchanged
+MNB 4.8/42 (OTA bias up 25 %)           3.13 / 5.12 / 4.42      57.9 / 58.4 / 58.1
+as above, loads MLA and MLB 2/18        2.63 / 3.37 / 3.02      64.4 / 64.7 / 64.7
+MT 3.2/4.5 and MPT 0.5/4.5 (light ptg)  2.21 / 2.93 / 2.28      66.5 / 67.2 / 66.3
+MT 6.4/9 and MPT 1/9 kept long          2.30 / 2.92 / 2.33      63.8 / 63.9 / 64.3
+sizes of the table below, redrawn       2.33 / 3.03 / 2.34      65.2 / 65.6 / 65.4
+======================================  ======================  =====================
+
+The redrawn core has the sizes below (W/L in um).
+
+======  ===========  ==========
+Device  Before       After
+======  ===========  ==========
+MPN     1.75/9       2/18
+MNB     6/42         2.9/42
+MT      6/9          6.4/9
+MLA     3/27         2/18
+MLB     3/27         2/18
+MSP     0.3/30       0.3/20
+======  ===========  ==========
+
+Start-up device sizes alone helped one corner and hurt another, because
+they only move the moment of release and leave the OTA stalled after it.
+The OTA bias raised through MNB made the loop faster but cost phase margin.
+The load mirror's pole, at about 0.65 uA in 81 um2 loads, was the main
+cause, and loads of 2/18 move it up while keeping the mirror's share of the
+offset small. MPN now carries 0.56 uA and MNB is narrower in proportion, so
+the sinks and the tail run about 20 to 30 % higher than before, and the
+stronger MSP pull-up brings the injection forward. The unity-gain frequency
+is now about 190 kHz.
+
+The redrawn core was checked as below. The figures come from `signoff sim`
+on the drawn core (extracted), except the offset and the current, which come
+from the operating point of the extracted core at tt. The offset is the
+sigma of the OTA's input offset from the kit's mismatch coefficients. The
+ripple figure before the change is that of the earlier extracted run of the
+same bench, and every other figure was run on both designs.
+
+=========================================  ========  ========
+Figure                                     Before    After
+=========================================  ========  ========
+Loop unity-gain frequency at tt, kHz       154       194
+core_loop phase margin, deg                61.0      64.9
+supply_shift at ss_cold, K                 0.0018    0.0018
+ripple_shift at ff_hot, K                  0.038     0.012
+OTA input offset, sigma, mV                0.345     0.340
+VDDA current of the front end at tt, uA    11.26     11.89
+=========================================  ========  ========
+
+A tail mirror with a quarter of the gate area (MT 3.2/4.5, MPT 0.5/4.5) let
+ptg follow nbias sooner, but it doubled the reading's shift over VDDA at
+ss_cold (0.5 ns against 0.2 ns), so MT and MPT keep their length of 9 um.
+MPN at 1/9 still left the shift at 0.3 ns, through its own channel-length
+modulation, and at 2/18 it is back to 0.2 ns. Further sweeps of MSF, MST,
+MSM, MSI and MSR and a ptg pull-down gave no better worst corner (for
+example 3.24, 2.68 and 3.99 us with the ptg pull-down).
+
+The remaining time is set at ss_cold by the tail. MST's precharge follows
+sux less one threshold, which the slow corner raises, and the tail must
+still rise about 0.4 V after the release before the pair conducts, so vbp
+stays 0.2 V low for about 0.5 us. At every corner the last 1 to 1.5 us is
+the loop settling from the error left at release, with a time constant of
+about 0.85 us.
