@@ -190,7 +190,7 @@ below were found and fixed.
        line's capacitance: the clock through 500 ohm into 40 fF, the other
        logic pins through 1 kOhm into 20 fF of the kit's cparasitic. The
        current bench then needed a node shunt for its operating point, see
-       the design failures, section 7.
+       the design failures, section 8.
      - current, conversion and cold_conversion benches, and every bench on
        the front-end harness
    * - R3.2
