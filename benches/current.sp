@@ -9,25 +9,24 @@
 * ----------------------------------------------------------------------------
 * Supplies and pins
 * ----------------------------------------------------------------------------
-* Every node starts at zero and both supplies ramp in 1 us, as at power-up.
-* rst_n stays low for 5 us after VDDA is up, as the port table asks, and
-* start comes just after the 2 us hold, so the window from start to done
-* holds one conversion and nothing else. The sequencer as cells is the slow
-* part of this run, so reltol is 1e-3 here; an average current needs no finer
-* step.
+* The run starts from the operating point with the sequencer held in reset,
+* so rst_n may rise at 0.2 us, and start comes after the 2 us hold; the window
+* from start to done holds one conversion and nothing else. The start-up
+* bench covers the supply ramp. The sequencer as cells is the slow part of
+* this run, so reltol is 1e-3 here; an average current needs no finer step.
 *
 * Every pin is fed through its driver's resistance into its line's own
 * capacitance. Through 50 ohm alone, with no line, the clock node stopped
 * the run with "timestep too small".
 
-VA     vdda    0 pwl(0 0 1u {vdd})
-VD     vddd    0 pwl(0 0 1u {vddd})
+VA     vdda    0 {vdd}
+VD     vddd    0 {vddd}
 Vclk   clk_s   0 pulse(0 {vddd} 1n 0.1n 0.1n 7.7125n 15.625n)
 Rclk   clk_s   clk 500
 xw_clk clk     0 cparasitic c=40f
-Vrstn  rstn_s  0 pwl(0 0 6u 0 6.0002u {vddd})
+Vrstn  rstn_s  0 pwl(0 0 0.2u 0 0.2002u {vddd})
 Rrstn  rstn_s  rst_n 1k
-Vstart start_s 0 pwl(0 0 8.3u 0 8.3002u {vddd} 8.8u {vddd} 8.8002u 0)
+Vstart start_s 0 pwl(0 0 2.4u 0 2.4002u {vddd} 2.9u {vddd} 2.9002u 0)
 Rstart start_s start 1k
 Vlo    code_0  0 0
 Rt0    code_0  t0 1k
@@ -35,6 +34,13 @@ Rt1    code_0  t1 1k
 Rt2    code_0  t2 1k
 Rt3    code_0  t3 1k
 Rt4    vddd    t4 1k
+
+* The operating point needs a shunt from every node. From all zeros the
+* HBTs' self-heating gets NaN on the first iteration, and with the cells in
+* the matrix gmin and source stepping then fail; 1e12 ohm still fails, 1e11
+* converges. The shunts draw about 0.02 uA from the supplies at tt, about
+* 0.05 % of the figure, on the high side.
+.option rshunt=1e11
 
 * pin lines
 xw_rstn  rst_n 0 cparasitic c=20f
@@ -56,7 +62,7 @@ save v(vddd) v(done) v(start) i(va) i(vd)
 
 * done rails at VDDD, so the run can end once it passes 1.0 V
 stop when v(done) > 1.0
-tran 10n 22u uic
+tran 10n 24u
 
 * ----------------------------------------------------------------------------
 * Average over the conversion
