@@ -197,7 +197,14 @@ below were found and fixed.
      - Start-up at ss_cold was 4.85 us against the 5 us limit, and a drawn
        core adds capacitance on every node of the loop.
      - serious
-     - START_UP_FIX
+     - While the injector runs, two devices precharge the fold cascode bias
+       and the load mirror. The injector is half as wide, the comparator's
+       tail sources are small, and on the drawn core the load mirror is
+       faster and the OTA bias higher. On the extracted core start-up is
+       2.33, 3.03 and 2.34 us at tt, ss_cold and ff_hot (startup bench). The
+       2 us target is not reached. The loop's own settling, with a time
+       constant near 0.85 us, and the tail precharge at ss_cold set the rest,
+       see the design failures, sections 6 and 7.
      - startup row at every corner, on the extracted core
    * - R3.3
      - The start-up bench's check that the start-up branch ends below
@@ -214,7 +221,8 @@ below were found and fixed.
      - Both rows are locked, and signoff runs a bench once for each row's
        conditions, so the second run stays and is listed as a tool row in
        signoff/pending. Every conversion now starts 1.1 us earlier and ends
-       when done rises, so the repeated run costs CONV_CPU CPU-minutes.
+       when done rises, so the repeated run costs about 3.3 CPU-minutes (199 s in a
+       signoff sim run of the conversion bench at tt).
      - conversion bench times in the README
    * - R3.5
      - The comment on the ramp clamp MCL did not describe the device.
@@ -228,5 +236,10 @@ below were found and fixed.
        row's figure at ff_hot, so two phases do not bound it.
      - serious
      - The ripple bench takes its phases from one list, and make crossings
-       runs it with eight phases at every corner. RIPPLE_FIX
-     - ripple_shift row at every corner; eight-phase runs in doc/crossings.rst
+       runs it with eight phases at every corner. At ff_hot the worst of eight
+       phases is 0.023 K and at tt 0.094 K; at ss_cold the shift is 0.125 to
+       0.134 K at every phase run, from ripple rectified between VDDA and
+       VSS. Three bias-line bypasses were tried and none kept (design
+       failures, section 10), so the factor of two is missed at ss_cold and
+       listed in signoff/pending; the 0.2 K of the row is met.
+     - ripple_shift row at every corner; eight-phase runs in the crossings, section 4

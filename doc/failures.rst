@@ -1,6 +1,6 @@
-========================
+=========================
 WURL-RAMP design failures
-========================
+=========================
 
 Each failure met while building the design is kept here with its cause and
 its fix.
@@ -186,13 +186,28 @@ about 0.85 us.
 The clock of the current bench drove the first kit cell straight from an
 ideal source. Fed instead through 500 ohm into 40 fF of clock line, as a
 clock buffer drives its net, and with every other pin fed through 1 kOhm into
-20 fF, the bench's operating point failed: gmin stepping and source stepping
-stopped on the core's npn, whose nodes went to NaN, and ngspice fell back on a
-transient operating point. One such run looked five times faster (37 s of CPU
-for 1.2 us against 180 s), but its supply currents at the start were NaN and
-the core had not started, so the speed was that of a dead circuit. A shunt
-of 1e15 ohm at every node (.option rshunt), 3 fA at VDDA, lets gmin stepping
-finish. The conversion bench, with the sequencer in Icarus, needs no shunt.
+20 fF, the bench's operating point failed: the HBTs' self-heating received
+NaN on the first iteration from all zeros, gmin stepping and source stepping
+then stopped with every node at NaN, and ngspice fell back on a transient
+operating point. One such run looked five times faster (37 s of CPU for
+1.2 us against 180 s), but its supply currents at the start were NaN and the
+core had not started, so the speed was that of a dead circuit. The
+conversion bench, with the sequencer in Icarus, meets the same NaN and its
+gmin stepping recovers; the kit cells of the sequencer, alone, need gmin
+stepping as well, and the two together do not converge.
+
+On the schematic core a shunt of 1e15 ohm at every node (.option rshunt) let
+gmin stepping finish. On the extracted core the operating point failed with
+1e15 and 1e12 ohm and with gmin raised to 1e-10, and converged with 1e11 ohm.
+Guesses for vbp, vbpc and vbe (.nodeset) did not help. A power-up run from
+zero (uic) instead stopped with "timestep too small" on vbe_ref's npn at a
+clock edge, between 6 and 19 us, in every variant tried: gear and trapezoidal
+integration, reltol 1e-4, a raised gmin, the HBTs' self-heating off, 0.2 ns
+clock edges, and a kit buffer as clock driver. The bench keeps the operating-
+point start with the 1e11 ohm shunt. Against an operating point of the same
+deck with the HBTs' self-heating off and no shunt, which converges, the shunts
+add 0.012 uA on VDDA and 0.010 uA on VDDD at tt, about 0.05 % of the supply
+current and on the high side.
 
 9. Offset sweep stopped at the comparator's trip
 ================================================
@@ -207,3 +222,51 @@ solution. The same point passed when the sweep was run alone, so the failure
 hung on the state that the earlier analyses left. The offset is now taken
 from a transient that sweeps the held node at 0.5 mV/us, whose time step
 follows the jump.
+
+10. Ripple margin at ss_cold
+============================
+
+The review of the first cut asks for a factor of two on ripple_shift at
+every corner, 0.1 K against the row's 0.2 K. At ss_cold the trip moved by
+14.2 to 15.2 ns under ripple, nearly the same at every phase, which is
+0.125 to 0.134 K at the bench's slope there of 0.1136 us/K (ripple bench at
+ss_cold, core extracted, run by hand from a copy of the eight-phase deck).
+A shift that does not follow the phase is ripple rectified, not sampled.
+
+Runs at phase 0 with the supplies separated placed it:
+
+=====================================================  ==========
+Ripple applied                                         Shift
+=====================================================  ==========
+VSS up 100 mV and VDDD down 100 mV (the row's case)    14.2 ns
+VSS and VDDD up 100 mV together, VDDA quiet            17.3 ns
+VDDA following VSS, VDDD down 200 mV against them      2.9 ns
+VDDD down 100 mV alone                                 0.7 ns
+=====================================================  ==========
+
+So the shift comes from the ripple between VDDA and VSS across the analog,
+and the comparator's VDDD stage adds little: its delay at ss_cold is 33.5,
+33.1 and 35.0 ns with VDDD at 1.08, 0.98 and 0.88 V (comparator_delay deck
+at -40 C, run by hand). Three attempts bypassed a bias line to VDDA, so
+that the PMOS sources see less of the ripple on their gates:
+
+========================================  ==========  ==============================
+Attempt, ss_cold, phase 0                 Shift       Other effect
+========================================  ==========  ==============================
+1 pF from vbp to VDDA                     12.4 ns     not run
+5 pF from vbp to VDDA (four MIM units)    10.0 ns     start-up 2.18, 2.34 and
+                                                      4.00 us at tt, ss_cold and
+                                                      ff_hot (from 2.33, 3.03 and
+                                                      2.34 us); phase margin 77
+                                                      to 79 degrees
+1 pF from vbpc to VDDA                    22.3 ns     not run
+========================================  ==========  ==============================
+
+The 5 pF bypass reaches 0.088 K at that phase, with no margin left for the
+others, and costs 3400 um2 of MIM and most of the start-up margin at ff_hot,
+so none was kept. Which block turns the rest of the ripple into a shift was
+not traced: a run that gives one block a quiet VDDA also puts the ripple
+between that block and the bias lines it takes from the core (the comparator
+so fed gave 27.7 ns), so it does not isolate the block. The ripple_shift row
+is met at every corner; the factor of two stands in signoff/pending
+(ripple_margin).

@@ -1,0 +1,156 @@
+=====================
+WURL-RAMP crossings
+=====================
+
+The specification's rows are judged at tt, ss_cold and ff_hot. The runs
+below take each block's shortest bench to the other corners that the
+specification's ranges allow, to the supply ramp and order, to eight ripple
+phases and to the model's safe-operating-area warnings. They ran once,
+outside CI, by ``make crossings`` (configuration ``crossings/crossings.toml``)
+on the design of commit d96df19, with the drawn PTAT core extracted and the
+other leaves as schematics. No row is judged in these runs. The limits quoted
+below are those of the specification's rows and of the project's own rows,
+applied to the printed figures.
+
+1. Corners
+==========
+
+The crossing corners are listed below. VDDD is 1.08 V with VDDA at 3.0 V,
+1.2 V with 3.3 V and 1.32 V with 3.6 V.
+
+=================  =======  =========  ====  ======  ========  ======
+Corner             MOS      res, cap   npn   Temp    VDDA      VDDD
+=================  =======  =========  ====  ======  ========  ======
+ss_hot             ss       wcs        wcs   125 C   3.0 V     1.08 V
+ff_cold            ff       bcs        bcs   -40 C   3.6 V     1.32 V
+ff_hot_3v0         ff       bcs        bcs   125 C   3.0 V     1.08 V
+sf                 sf       typ        typ   27 C    3.3 V     1.2 V
+fs                 fs       typ        typ   27 C    3.3 V     1.2 V
+ff_wcs_passives    ff       wcs        bcs   125 C   3.6 V     1.32 V
+ss_bcs_passives    ss       bcs        wcs   -40 C   3.0 V     1.08 V
+ff_hot_soa         ff       bcs        bcs   125 C   3.6 V     1.32 V
+=================  =======  =========  ====  ======  ========  ======
+
+ff_hot_soa is ff_hot with the hv MOS models' safe-operating-area warnings on
+(SWSOA = 1).
+
+2. Block benches at the crossings
+=================================
+
+Each block's shortest bench ran once at each crossing corner: startup and
+loop for the core, comparator_delay for the comparator and the threshold,
+code_linearity for the ramp generator, and conversion for the whole circuit
+at code 16 and the corner's temperature. The figures are listed below.
+
+=================  ========  ======  ==============  ========  ========  ====================
+Corner             Start-up  Margin  Comparator      Spread    C(code)   Conversion
+                                     delay, -40 /    of delay  residual  count, error
+                                     125 C
+=================  ========  ======  ==============  ========  ========  ====================
+ss_hot             3.58 us   64.9    33.5 / 30.0 ns  3.5 ns    0.0004 %  497, 0 LSB
+ff_cold            2.56 us   66.0    32.9 / 29.4 ns  3.4 ns    0.0001 %  813, 0 LSB
+ff_hot_3v0         3.21 us   65.4    28.8 / 25.9 ns  2.9 ns    0.0028 %  329, 0 LSB
+sf                 2.38 us   65.0    32.3 / 29.0 ns  3.3 ns    0.0002 %  684, 0 LSB
+fs                 2.27 us   65.4    33.8 / 31.1 ns  2.7 ns    0.0002 %  683, 0 LSB
+ff_wcs_passives    2.35 us   64.2    42.0 / 37.4 ns  4.6 ns    0.0036 %  480, 0 LSB
+ss_bcs_passives    2.93 us   66.7    27.3 / 24.5 ns  2.8 ns    0.0002 %  824, 0 LSB
+=================  ========  ======  ==============  ========  ========  ====================
+
+Every corner starts within the 5 us of the startup row, keeps more than 55
+degrees of phase margin, and converts with the count matching the trip time.
+One case misses a row of the project's own: with ff transistors and wcs
+passives at 3.6 V the comparator's delay at -40 C is 42.0 ns against the
+40 ns of comparator_delay. Its spread over temperature, which is what enters
+the reading, stays at 4.6 ns against 20 ns. Its cause was not traced, and
+it is listed in ``signoff/pending``.
+
+3. Supply ramp and order
+========================
+
+The startup bench ran at the three signed-off corners with VDDA ramping in
+100 us, and with VDDD rising 100 us after a 1 us VDDA ramp. With the slow
+ramp the core reached its final current before VDDA reached its final value,
+so the bench's figure, counted from the end of the ramp, is negative. With
+VDDD late the ramp generator's reset is not driven, and the ramp node is held
+by the clamp alone. The figures are listed below.
+
+=========  =======================  ============================  =================
+Corner     100 us VDDA ramp,        VDDD 100 us late, start-up    Ramp while VDDD
+           settled before the end   after the VDDA ramp           is down
+=========  =======================  ============================  =================
+tt         36.5 us                  2.33 us                       0.92 V
+ss_cold    33.8 us                  3.03 us                       1.20 V
+ff_hot     36.4 us                  2.34 us                       0.88 V
+=========  =======================  ============================  =================
+
+In every case the core ends within 2 % of its PTAT value and its start-up
+branch below 0.05 % of its current, and the ramp node stays below the 1.6 V
+junction limit of the plan.
+
+4. Ripple at eight phases
+=========================
+
+The ripple bench ran with eight phases of the 50 MHz ripple against the
+release, 45 degrees apart, where the ripple_shift row takes two (0 and 180
+degrees). The shifts of the trip time are listed below, with the worst of the
+eight converted to K by the bench's own slope.
+
+=========  =====  =====  =====  =====  =====  =====  =====  =====  ========
+Corner     0      45     90     135    180    225    270    315    Worst
+=========  =====  =====  =====  =====  =====  =====  =====  =====  ========
+tt         4.51   4.97   5.29   5.40   3.43   2.92   2.69   3.03   0.094 K
+ss_cold    14.24  14.57  15.17  --     --     --     --     --     0.134 K
+ff_hot     -0.34  0.27   0.53   0.62   0.28   -0.00  -0.28  -0.33  0.023 K
+=========  =====  =====  =====  =====  =====  =====  =====  =====  ========
+
+The shifts are in ns. At ss_cold the run stopped after three phases when its
+session ended, and the worst of those three is given; a dash marks a phase
+not run. Its slope, 0.1136 us/K, comes from the bench's two quiet runs at
+-40 and -36 C, run alone. tt and ss_cold stay within the row's 0.2 K at every
+phase run, but not within the factor of two (0.1 K) that the review of the
+first cut asks: tt reaches 0.094 K and ss_cold 0.134 K. At ss_cold the shift
+hardly follows the phase, so the ripple is rectified there; the design
+failures, section 10, traces it to the ripple between VDDA and VSS and gives
+three attempts, none kept. The case is listed in ``signoff/pending``
+(ripple_margin).
+
+5. Safe operating area
+======================
+
+At ff_hot_soa the startup and conversion benches ran with the model's
+warnings on. The model warns at every evaluation, Newton iterates included,
+so ``wurl_ramp.soa_report`` keeps only values up to 3.65 V and reports the
+worst value of each device's exceeded limit. The counts are listed below.
+
+==========  ==========================  ==========================
+Bench       Devices above a terminal    Devices above a junction
+            limit (Vgs, Vgd, Vgb, Vds)  limit (Vdb, Vsb)
+==========  ==========================  ==========================
+startup     66                          59
+conversion  186                         136
+==========  ==========================  ==========================
+
+The hv devices flagged see the whole 3.6 V supply by design: the latch level
+shifters and the trim switches gated from VDDA, the source and cascode units
+on vbp and vbpc while the core starts, and the core's fold and bias devices.
+The junction warnings come from every PMOS whose well is at VDDA. The plan
+keeps every voltage within the 3.6 V supply and takes the model's table
+(3.0 V on terminals, 1.6 V on junctions) as stricter than the kit's own 3.3 V
+cells. The conversion run also flags lv devices, among them the comparator's
+output inverter (MPO, MNO) with Vgd up to 3.58 V against 1.6 V, and the kit
+cells at the sequencer's pins. Whether these values are converged points or
+Newton iterates was not checked against the waveforms, so the case is listed
+in ``signoff/pending``.
+
+6. Not run
+==========
+
+The cases below belong to the plan's checks outside CI and were not run.
+
+- A start every 2 us through the whole circuit with the sequencer during a
+  100 us VDDA ramp (design review DR9). The startup bench above covers the
+  core and the ramp node, not the sequencer.
+- A 100-sample run of the model bench (design review DR3). CI runs 16.
+- A run with VDDD at 1.08 and 0.88 V for the reset pedestal (design review
+  DR5).
+- A half-on start-up variant (design review DR8).
