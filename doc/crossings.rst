@@ -99,19 +99,19 @@ eight converted to K by the bench's own slope.
 Corner     0      45     90     135    180    225    270    315    Worst
 =========  =====  =====  =====  =====  =====  =====  =====  =====  ========
 tt         4.51   4.97   5.29   5.40   3.43   2.92   2.69   3.03   0.094 K
-ss_cold    14.24  14.57  15.17  --     --     --     --     --     0.134 K
+ss_cold    14.24  14.57  15.17  16.20  16.83  18.05  19.48  16.38  0.171 K
 ff_hot     -0.34  0.27   0.53   0.62   0.28   -0.00  -0.28  -0.33  0.023 K
 =========  =====  =====  =====  =====  =====  =====  =====  =====  ========
 
-The shifts are in ns. At ss_cold the run stopped after three phases when its
-session ended, and the worst of those three is given; a dash marks a phase
-not run. Its slope, 0.1136 us/K, comes from the bench's two quiet runs at
--40 and -36 C, run alone. tt and ss_cold stay within the row's 0.2 K at every
-phase run, but not within the factor of two (0.1 K) that the review of the
-first cut asks: tt reaches 0.094 K and ss_cold 0.134 K. At ss_cold the shift
-hardly follows the phase, so the ripple is rectified there; the design
-failures, section 10, traces it to the ripple between VDDA and VSS and gives
-three attempts, none kept. The case is listed in ``signoff/pending``
+The shifts are in ns. The ss_cold run was repeated whole after a first run
+stopped at its fourth phase; its figures are those of the whole run, and its
+slope is 0.1136 us/K. The 0.2 K of the row holds at every phase and corner,
+but the factor of two (0.1 K) that the review of the first cut asks does
+not: tt reaches 0.094 K, and ss_cold 0.171 K at 270 degrees, where the two
+phases of the row give 0.148 K. At ss_cold the shift is large at every
+phase, so the ripple is rectified there; the design failures, section 10,
+traces it to the ripple between VDDA and VSS on the core's emitter nodes and
+gives seven attempts, none kept. The case is listed in ``signoff/pending``
 (ripple_margin).
 
 5. Safe operating area

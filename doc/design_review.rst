@@ -238,8 +238,8 @@ below were found and fixed.
      - The ripple bench takes its phases from one list, and make crossings
        runs it with eight phases at every corner. At ff_hot the worst of eight
        phases is 0.023 K and at tt 0.094 K; at ss_cold the shift is 0.125 to
-       0.134 K at every phase run, from ripple rectified between VDDA and
-       VSS. Three bias-line bypasses were tried and none kept (design
+       0.171 K over the eight phases, from ripple between VDDA and VSS
+       rectified in the core. Seven added capacitances were tried and none kept (design
        failures, section 10), so the factor of two is missed at ss_cold and
        listed in signoff/pending; the 0.2 K of the row is met.
      - ripple_shift row at every corner; eight-phase runs in the crossings, section 4

@@ -228,12 +228,12 @@ follows the jump.
 
 The review of the first cut asks for a factor of two on ripple_shift at
 every corner, 0.1 K against the row's 0.2 K. At ss_cold the trip moved by
-14.2 to 15.2 ns under ripple, nearly the same at every phase, which is
-0.125 to 0.134 K at the bench's slope there of 0.1136 us/K (ripple bench at
-ss_cold, core extracted, run by hand from a copy of the eight-phase deck).
-A shift that does not follow the phase is ripple rectified, not sampled.
+14.2 ns at phase 0, 0.125 K at the bench's slope there of 0.1136 us/K, and
+more at the other phases (the crossings, section 4). The runs below
+are copies of the ripple deck at ss_cold, phase 0, core extracted, run by
+hand; each compares a quiet run with a ripple run of the same netlist.
 
-Runs at phase 0 with the supplies separated placed it:
+Runs with the supplies separated placed the cause:
 
 =====================================================  ==========
 Ripple applied                                         Shift
@@ -244,11 +244,15 @@ VDDA following VSS, VDDD down 200 mV against them      2.9 ns
 VDDD down 100 mV alone                                 0.7 ns
 =====================================================  ==========
 
-So the shift comes from the ripple between VDDA and VSS across the analog,
-and the comparator's VDDD stage adds little: its delay at ss_cold is 33.5,
-33.1 and 35.0 ns with VDDD at 1.08, 0.98 and 0.88 V (comparator_delay deck
-at -40 C, run by hand). Three attempts bypassed a bias line to VDDA, so
-that the PMOS sources see less of the ripple on their gates:
+So the shift comes from the ripple between VDDA and VSS across the analog.
+The comparator's VDDD stage adds little: its delay at ss_cold is 33.5, 33.1
+and 35.0 ns with VDDD at 1.08, 0.98 and 0.88 V (comparator_delay deck at
+-40 C). Averages over 12 to 13 us and 18 to 19 us of the ramp, with and
+without ripple, showed the ramp's slope 0.094 % lower under ripple and the
+threshold 21 uV lower, which is what a PTAT current 0.094 % low gives on
+both: the whole core current drops, not one copy of it.
+
+Seven attempts added capacitance at one node or a pair:
 
 ========================================  ==========  ==============================
 Attempt, ss_cold, phase 0                 Shift       Other effect
@@ -260,13 +264,29 @@ Attempt, ss_cold, phase 0                 Shift       Other effect
                                                       2.34 us); phase margin 77
                                                       to 79 degrees
 1 pF from vbpc to VDDA                    22.3 ns     not run
+1 pF from the comparator's tail to VSS    14.1 ns     not run
+1 pF between the core's na and nb         14.0 ns     not run
+1 pF from each of na and nb to VSS        5.1 ns      phase margin 57.9 to 58.7
+                                                      degrees (from 65.2 to 65.6),
+                                                      start-up 3.84, 4.62 and
+                                                      2.54 us
+0.5 pF from each of na and nb to VSS      not run     phase margin 61.5 to 62.0
+                                                      degrees, start-up 3.27, 4.17
+                                                      and 2.29 us
 ========================================  ==========  ==============================
 
-The 5 pF bypass reaches 0.088 K at that phase, with no margin left for the
-others, and costs 3400 um2 of MIM and most of the start-up margin at ff_hot,
-so none was kept. Which block turns the rest of the ripple into a shift was
-not traced: a run that gives one block a quiet VDDA also puts the ripple
-between that block and the bias lines it takes from the core (the comparator
-so fed gave 27.7 ns), so it does not isolate the block. The ripple_shift row
-is met at every corner; the factor of two stands in signoff/pending
-(ripple_margin).
+The ripple reaches the core's emitter nodes na and nb as common-mode ripple,
+and a cap between them does nothing, while caps from both to VSS take out
+two thirds of the shift. That fits ripple rectified in the npn junctions:
+with the branch current held by the cascoded sources, a ripple of amplitude
+v on an emitter lowers the mean VBE by about v^2/(2 UT), and Q1, fed straight
+from na, sees more of it than Q2 behind the resistor string, so the
+difference VBE1 - VBE2, and with it the PTAT current, falls. Cold, UT is
+smallest, so ss_cold is the worst corner. That explanation was not tested
+apart from the runs above. The caps on na and nb add poles inside the loop,
+and the phase margin and start-up they cost leave no room at the 55 degrees
+and 5 us of those rows. A fix belongs in the next drawing of the core: less
+ripple injected into na and nb (the cascodes' drain junctions in the VDDA
+well are one path) or the loop recompensated for caps there. None of the
+attempts was kept. The ripple_shift row is met at every corner; the factor
+of two stands in signoff/pending (ripple_margin).

@@ -39,51 +39,57 @@ stand mirrored about the array, and the input pair and the branch sources are
 in common centroid. `signoff/ptat_core.toml` checks the drawn core alone (DRC,
 LVS and its loop's phase margin), and every whole-circuit bench simulates its
 extracted netlist in place of the schematic. `doc/ptat_core_layout.png` shows
-the drawing.
+the drawing. The drawn core measures 117.5 by 102.6 µm, 12 060 µm², the
+bounding box of the GDS that `make layout` wrote at commit 8144d5c.
 
 ## 2. Results
 
-Every figure below comes from the CI run of 2026-12-24 on a clean clone of the
-first cut (`signoff run signoff/wurl_ramp.toml`, on the schematic: leaves as
-transistors, the sequencer in Icarus through d_cosim, or mapped onto kit cells
-at transistor level for the current). That run predates the drawn core, so no
-figure is extracted. Rows whose part is not built yet are listed in `signoff/pending`.
+Every figure below comes from the CI run of 2026-12-24 on a clean clone of
+commit 8144d5c (`.ci/run`, then `signoff run signoff/wurl_ramp.toml`). The
+PTAT core is its extracted netlist there (capacitance only); vbe_ref,
+ramp_gen and the comparator are transistors from their schematics; the
+sequencer runs in Icarus through d_cosim, or as kit cells at transistor level
+for the current. The View column says which: extracted means a whole-circuit
+run with the core extracted, model means the model bench's equations fed by
+such runs. The last line of that run was SIGNOFF OPEN: every row that failed
+stands in `signoff/pending`, where the rows of the agreement, the logic bench
+and the flow wait for their parts.
 
 | Row | Limit | Figure | Corner | Bench | View |
 |---|---|---|---|---|---|
-| conversion_tt, count against trip | ≤ 1 LSB | 0 LSB (counts 1003, 683, 408) | tt at -40, 27, 125 °C | conversion | schematic |
-| conversion, count against trip | ≤ 1 LSB | 0 LSB (counts 1216 and 329 at code 16) | ss_cold, ff_hot | conversion | schematic |
-| conversion_time_cold, first-insertion code | ≤ 20 µs | 16.66 µs (code 7, count 999) | ss_cold | cold_conversion | schematic |
-| supply_current, over a conversion | ≤ 60 µA | 48.36 µA (VDDA 11.13, VDDD 37.23) | tt | current | schematic |
-| supply_shift, 3.0 to 3.6 V | ≤ 0.3 K | 0, 0.0018, 0.0015 K | tt, ss_cold, ff_hot | supply | schematic |
-| ripple_shift, worst of two phases | ≤ 0.2 K | 0.023, 0.055, 0.029 K | tt, ss_cold, ff_hot | ripple | schematic |
-| startup | ≤ 5 µs | 4.15, 4.85, 3.61 µs | tt, ss_cold, ff_hot | startup | schematic |
-| ota_phase_margin | ≥ 55° | 71.6, 72.0, 71.6° | tt, ss_cold, ff_hot | loop | schematic |
-| noise (stretch, gates nothing) | ≤ 0.1 K | 0.093, 0.072, 0.126 K: missed at ff_hot | tt, ss_cold, ff_hot | noise | schematic |
-| comparator_delay (own row) | ≤ 40 ns | 34.9, 35.7, 34.7 ns | tt, ss_cold, ff_hot | comparator_delay | schematic |
-| comparator_delay_spread (own row) | ≤ 20 ns | 4.0, 4.5, 4.3 ns | tt, ss_cold, ff_hot | comparator_delay | schematic |
-| code_linearity (own row) | ≤ 0.05 % | 0.0004, 0.0001, 0.0027 % | tt, ss_cold, ff_hot | code_linearity | schematic |
+| conversion_tt, count against trip | ≤ 1 LSB | 0 LSB (counts 1003, 683, 407) | tt at -40, 27, 125 °C | conversion | extracted |
+| conversion, count against trip | ≤ 1 LSB | 0 LSB (counts 683, 1215, 329 at code 16) | tt, ss_cold, ff_hot | conversion | extracted |
+| conversion_time_cold, first-insertion code | ≤ 20 µs | 16.66 µs (code 7, count 999) | ss_cold | cold_conversion | extracted |
+| supply_current, over a conversion | ≤ 60 µA | 51.00 µA (VDDA 11.91, VDDD 39.09) | tt | current | extracted |
+| supply_shift, 3.0 to 3.6 V | ≤ 0.3 K | 0.0017, 0.0018, 0.0015 K | tt, ss_cold, ff_hot | supply | extracted |
+| ripple_shift, worst of two phases | ≤ 0.2 K | 0.079, 0.148, 0.012 K | tt, ss_cold, ff_hot | ripple | extracted |
+| startup | ≤ 5 µs | 2.33, 3.03, 2.34 µs | tt, ss_cold, ff_hot | startup | extracted |
+| ota_phase_margin | ≥ 55° | 65.2, 65.6, 65.4° (unity gain 194, 186, 191 kHz) | tt, ss_cold, ff_hot | loop | extracted |
+| noise (stretch, gates nothing) | ≤ 0.1 K | 0.092, 0.071, 0.126 K: missed at ff_hot | tt, ss_cold, ff_hot | noise | extracted |
+| trim_error, after two-point trim | ≤ 1.5 K | 0.319, 0.383, 0.461 K (codes 16, 7, 27) | tt, ss_cold, ff_hot | model | model |
+| trim_error_mismatch | ≤ 1.5 K | 0.764 K, worst of 16 (0.230 to 0.764) | tt | model | model |
+| trim_error_stretch (gates nothing) | ≤ 1.0 K | 0.319, 0.383, 0.461 K | tt, ss_cold, ff_hot | model | model |
+| untrimmed_spread, 3σ (stretch) | ±5 K | -31.8 to 32.0 K: missed | tt | model | model |
+| ota_offset, σ (stretch) | ≤ 0.4 mV | 0.313 mV | tt | model | model |
+| comparator_delay (own row) | ≤ 40 ns | 32.9, 33.5, 32.9 ns | tt, ss_cold, ff_hot | comparator_delay | extracted |
+| comparator_delay_spread (own row) | ≤ 20 ns | 3.1, 3.5, 3.4 ns | tt, ss_cold, ff_hot | comparator_delay | extracted |
+| code_linearity (own row) | ≤ 0.05 % | 0.0002, 0.0001, 0.0028 % | tt, ss_cold, ff_hot | code_linearity | extracted |
 
-The model's rows were run after that CI run, with `signoff sim
-signoff/wurl_ramp.toml model` at each corner and then with 16 mismatch samples
-at tt. Their figures are the model's (section 6), fed by the leaves as
-transistors on the schematic.
+The drawn core's own configuration, `signoff/ptat_core.toml`, ended SIGNOFF
+PASS in the same run: DRC clean, LVS 67 devices and 5 ports matched, 1028 fF
+of wiring extracted, core_phase_margin 64.9 to 65.3° over the three corners,
+and its planted fault caught by DRC as LU.b. The faults of the macro were
+caught as well: the start-up fault by startup (1000 µs, no start) and the
+trim fault by trim_error (25.1 to 50.1 K).
 
-| Row | Limit | Figure | Corner | Bench | View |
-|---|---|---|---|---|---|
-| trim_error, after two-point trim | ≤ 1.5 K | 0.423, 0.378, 0.435 K (codes 16, 7, 27) | tt, ss_cold, ff_hot | model | model |
-| trim_error_mismatch | ≤ 1.5 K | 0.706 K, worst of 16 (0.295 to 0.706) | tt | model | model |
-| trim_error_stretch (gates nothing) | ≤ 1.0 K | 0.423, 0.378, 0.435 K | tt, ss_cold, ff_hot | model | model |
-| untrimmed_spread, 3σ (stretch) | ±5 K | -28.3 to 32.5 K: missed | tt | model | model |
-| ota_offset, σ (stretch) | ≤ 0.4 mV | 0.304 mV | tt | model | model |
-
-The untrimmed spread is set by the PTAT current, which ranges from 457 to
-553 nA at 25 °C over the 16 samples, and the trim takes it out. The rows of
-the agreement, the logic bench and the flow are not in these tables: their
-parts are not built yet, and they stand in `signoff/pending`.
-So does the sequencer's share of the supply current, 37.2 µA on VDDD against
-the 25 µA target of design review DR1 (that figure also holds the comparator's
-second stage and the pin buffers). The last line of that run was SIGNOFF OPEN.
+The untrimmed spread is set by the PTAT current's spread over mismatch, and
+the two-point trim takes it out. The ripple shift at ss_cold is the largest
+figure against its limit; with eight phases instead of two it reaches
+0.171 K (WURL-RAMP crossings, section 4), and the review's factor of two on
+it is missed there (WURL-RAMP design failures, section 10). The sequencer's
+share of the supply current, 39.1 µA on VDDD against the 25 µA target of
+design review DR1, also holds the comparator's second stage and the pin
+buffers. Both stand in `signoff/pending`.
 
 ## 3. Tools
 
@@ -104,37 +110,45 @@ Two commands do all the set-up.
 | `make` | netlists the leaves, draws the PTAT core, compiles the sequencer for Icarus, maps it onto sg13g2_stdcell, and runs one conversion at typical, printing the count and the reading |
 | `make test` | runs pytest, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
-`make layout-png` redraws the committed picture of the core. `.ci/run` installs
-the Python packages, builds every view from source and calls `make test`. It fails on SIGNOFF FAIL and prints `signoff/pending` on every run.
+`make layout-png` redraws the committed picture of the core. `make crossings`
+runs the checks of the plan outside CI (crossing corners, the model's SOA
+warnings, supply ramp and order, eight ripple phases) into `build/crossings/`;
+their results are written up in WURL-RAMP crossings. `.ci/run` installs the
+Python packages, builds every view from source and calls `make test`. It fails
+on SIGNOFF FAIL and prints `signoff/pending` on every run.
 
 ## 5. Bench times
 
-The times below are wall-clock times of each corner in the CI run of
-2026-12-24 on 8 cores, where signoff ran up to ten ngspice processes at once,
-each on one thread. The whole CI run took 39 minutes; the spec check took
-2302 s of it.
+The times below are the wall-clock times of each ngspice run in the CI run of
+2026-12-24 on 8 cores, where signoff ran several ngspice processes at once,
+each on one thread, so a run's time is close to its CPU time. The whole CI
+run took 61.5 minutes and 177.7 CPU-minutes (user time of `.ci/run`, builds,
+pytest and both configurations included), within the 200 CPU-minutes that a
+2-core landing allows. The specification's aim of 30 minutes on 8 cores is
+missed: the current bench alone runs for 57 minutes on one thread.
 
-| Bench | Runs a corner | Time a corner |
+| Bench | Runs | CPU-minutes |
 |---|---|---|
-| conversion | 1 (tt also at -40, 27 and 125 °C) | 4.3 to 6.3 min |
-| cold_conversion | 3 at once, then 1 | 11.6 min |
-| current | 1 at tt | 38.4 min |
-| supply | 4 in series | 1.9 to 2.1 min |
-| ripple | 5 in series | 8.7 to 13.2 min |
-| startup | 1 | 4 s |
-| loop | 2 AC | 2 s |
-| noise | 2 op, 3 noise | 2 to 6 s |
-| comparator_delay | 2 | 0.8 min |
-| code_linearity | 7 | 1.2 to 1.5 min |
-| model | 1 command run a corner and a sample, 51 in all | 0.6 to 1.1 min of CPU each (`signoff sim`, -j 2) |
+| current | 1 at tt | 57.1 |
+| ripple | 5 a corner in series (quiet, two phases, two for the slope) | 36.8 (tt 8.4, ss_cold 22.9, ff_hot 5.5) |
+| conversion | 6 (tt also at -40, 27 and 125 °C) | 35.8 (2.9 to 11.0 each) |
+| cold_conversion | 3 at once, then 1, at ss_cold | about 31 |
+| model | 19 (3 corners, 16 samples at tt) | 17.5 (0.8 to 1.1 each) |
+| supply | 4 in series a corner | 5.0 |
+| code_linearity | 7 a corner | 3.5 |
+| comparator_delay | 2 a corner | 2.1 |
+| startup, loop, noise | 1, 2 AC, 2 op and 3 noise a corner | 0.6 together |
+| faults of the macro | startup and trim_error at 3 corners each | about 3.5 (63 s wall) |
+| ptat_core configuration | DRC, LVS, extraction, core_loop at 3 corners | 0.5 |
 
-The current bench sets the length of CI, above the 30-minute aim: it simulates
-15.5 µs of the whole circuit with the sequencer as about 4500 equations of kit
-cells at transistor level, which cost about 150 s a simulated microsecond at
-reltol 1e-3. Every other bench ends within 15 minutes. The model bench's
-times were taken apart from that CI run, and this machine's speed moved by a
-factor of 1.7 while they were taken: the same run cost 30 s of CPU at its
-fastest.
+The current bench simulates 14 µs of the whole circuit with the sequencer as
+about 4500 equations of kit cells at transistor level, at reltol 1e-3. Its
+start from the operating point needs a node shunt (WURL-RAMP design
+failures, section 8). The cold conversion's time is counted from its four
+runs' folders (6, 8, 9 and 8 minutes), because the bench runs as one command.
+The table sums to about 193 minutes, above the 177.7 CPU-minutes measured,
+because the runs shared the cores with each other and with other simulations
+on the machine, so a run's wall-clock time overstates its CPU time.
 
 ## 6. Conversion model
 
@@ -167,16 +181,20 @@ of 0.05 to 0.25 V (43 fF), the model gives 0.68520 and 1.29513. The offset
 and delays are fitted with a parabola in temperature, and the delay is
 interpolated in C between codes 0 and 31.
 
-The trim of architecture section 5 runs on the model's counts at every code,
-at 25 and 125 °C, and trim_error_k is the worst |reading - T| from -40 to
+The trim follows the architecture, section 5 (Trim and reading). At 25 °C it
+fits the model's count against the code over every code, keeps the code whose
+fitted count is nearest 686 and the count N1 there, and at 125 °C takes N2 at
+the same code. Then a = (N1 - N2) / (1/T1 - 1/T2), b = N1 - a/T1, and a
+reading is T = a / (N - b). trim_error_k is the worst |reading - T| from -40 to
 125 °C in 5 K steps, quantisation included. untrimmed_k reads the counts with
 the design constants in `wurl_ramp/trim.py` (code 16 and a, b from the model
 bench at tt without mismatch) and gives the signed error of largest size over
 the same range.
 
-At tt and 27 °C the model's ramp time at code 16 is 10.665 µs, against
-10.654 µs (ramp_us) from the conversion bench, 0.19 K at 58 ns/K. The
-model leaves out the reset pedestal (0.35 mV at tt, which starts the
-transistor ramp about 6 ns early), the MIM temperature coefficient
+In the CI run of section 2, at tt and 27 °C, the model's ramp time at code 16
+is 10.665 µs against 10.650 µs (ramp_us) from the conversion bench, 0.27 K at
+the 57 ns/K of the ripple bench's slope at tt, within the 0.3 K asked. The
+model leaves out the reset pedestal (0.49 mV at tt in the same run, which
+starts the transistor ramp about 8 ns early), the MIM temperature coefficient
 (3.6 ppm/K) and any ramp leakage above the 0.3 V hold level. A constant
 pedestal shifts the threshold like an offset and trims out.
