@@ -221,8 +221,8 @@ below were found and fixed.
      - Both rows are locked, and signoff runs a bench once for each row's
        conditions, so the second run stays and is listed as a tool row in
        signoff/pending. Every conversion now starts 1.1 us earlier and ends
-       when done rises, so the repeated run costs about 3.3 CPU-minutes (199 s in a
-       signoff sim run of the conversion bench at tt).
+       when done rises, so the repeated run costs about 3.3 CPU-minutes
+       (199 s in a signoff sim run of the conversion bench at tt).
      - conversion bench times in the README
    * - R3.5
      - The comment on the ramp clamp MCL did not describe the device.
@@ -239,7 +239,9 @@ below were found and fixed.
        runs it with eight phases at every corner. At ff_hot the worst of eight
        phases is 0.023 K and at tt 0.094 K; at ss_cold the shift is 0.125 to
        0.171 K over the eight phases, from ripple between VDDA and VSS
-       rectified in the core. Seven added capacitances were tried and none kept (design
-       failures, section 10), so the factor of two is missed at ss_cold and
-       listed in signoff/pending; the 0.2 K of the row is met.
-     - ripple_shift row at every corner; eight-phase runs in the crossings, section 4
+       rectified in the core. Seven added capacitances were tried and none
+       kept (design failures, section 10), so the factor of two is missed
+       at ss_cold and listed in signoff/pending; the 0.2 K of the row is
+       met.
+     - ripple_shift row at every corner; eight-phase runs in the
+       crossings, section 4
