@@ -15,7 +15,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 RUNS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views netlists layout layout-png rtl synth demo test pytest signoff pending crossings clean
+.PHONY: all views netlists layout layout-png rtl synth demo test pytest signoff pending crossings curves clean
 
 all: views demo
 
@@ -134,6 +134,33 @@ crossings: views build/crossings/ripple_phases.sp
 	    $(CROSSING) startup --corner $$corner --at vddd_delay=1e-4 --out build/crossings/vddd_late_$$corner || exit 1; \
 	    $(CROSSING) ripple_phases --corner $$corner --out build/crossings/ripple_$$corner || exit 1; \
 	done; } 2>&1 | tee build/crossings/crossings.log
+
+# -----------------------------------------------------------------------------
+# Datasheet curves, outside CI
+# -----------------------------------------------------------------------------
+# The model bench at the three corners and at 16 samples, the conversion at
+# tt over temperature, and one conversion with its waveforms written out.
+# The ripple curve reads the runs of make crossings, which must exist. The
+# PNGs are committed, so they are remade only on request.
+
+CURVE_RUN ?= runs of make curves on commit $(shell git rev-parse --short HEAD)
+
+build/curves/conversion_wave.sp: benches/conversion.sp
+	@mkdir -p build/curves
+	sed -e '/^stop when v(done) > 1.0$$/i save v(xmacro.xafe.xafe.vbe)' \
+	    -e '/^tran 10n 24u$$/a wrdata conversion_wave.txt v(xmacro.xafe.xafe.ramp) v(xmacro.xafe.xafe.vbe) v(xmacro.cmp_i) v(xmacro.ramp_rst_x) v(vddd) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10)' \
+	    $< > $@
+	@grep -q '^wrdata conversion_wave.txt' $@ || { echo "conversion.sp has no tran line to follow"; rm -f $@; exit 1; }
+
+curves: views build/curves/conversion_wave.sp
+	@test -d build/crossings/ripple_ss_cold || { echo "make crossings first"; exit 1; }
+	signoff sim signoff/wurl_ramp.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/curves/model
+	signoff sim signoff/wurl_ramp.toml model --corner tt --samples 16 -j 2 --out build/curves/samples
+	signoff sim signoff/wurl_ramp.toml conversion --corner tt --at temp=-40,27,125 -j 2 --out build/curves/conversion
+	signoff sim crossings/crossings.toml conversion_wave --corner tt --out build/curves/wave
+	$(PYTHON) scripts/plot_curves.py --model build/curves/model --samples build/curves/samples \
+	    --conversion build/curves/conversion --wave build/curves/wave --crossings build/crossings \
+	    --out doc --run "$(CURVE_RUN)"
 
 clean:
 	rm -rf build

@@ -57,8 +57,9 @@ and what covers it now. A bench or row named here is in
      - The reset pedestal I_ramp x Ron moved with VDDD-VSS droop by about
        12 ns at ss_cold.
      - serious
-     - See the ramp generator's reset scheme in section 2 of the datasheet.
-       The conversion bench prints pedestal_mv.
+     - The ramp current is steered away during reset, so the switch carries
+       none at the release, and a dummy takes back its charge (WURL-RAMP
+       datasheet, section 1). The conversion bench prints pedestal_mv.
      - ripple_shift row; pedestal_mv of the conversion bench
    * - DR6
      - No CI time budget, and a seven-run serial trim search.
