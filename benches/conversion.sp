@@ -44,7 +44,7 @@ xw_t2    t2    0 cparasitic c=20f
 xw_t3    t3    0 cparasitic c=20f
 xw_t4    t4    0 cparasitic c=20f
 
-xmacro vdda vddd 0 clk rst_n start t0 t1 t2 t3 t4 done busy overflow
+xmacro vdda vddd 0 clk rst_n start t0 t1 t2 t3 t4 done busy overflow early_trip
 + c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 wurl_ramp_cosim
 
 * The clock's edges set the time step here, and the count needs no tighter
@@ -53,7 +53,7 @@ xmacro vdda vddd 0 clk rst_n start t0 t1 t2 t3 t4 done busy overflow
 
 .control
 set num_threads=1
-save v(vddd) v(start) v(done) v(overflow) v(xmacro.ramp_rst_x) v(xmacro.clk_i) v(xmacro.cmp_i) v(xmacro.xafe.xafe.ramp)
+save v(vddd) v(start) v(done) v(overflow) v(early_trip) v(xmacro.ramp_rst_x) v(xmacro.clk_i) v(xmacro.cmp_i) v(xmacro.xafe.xafe.ramp)
 + v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10)
 
 * done rails at VDDD, which is 1.08 V or more at every corner
@@ -86,6 +86,7 @@ end
 let expected = floor((t_trip - t_rel) * 64e6) + 2
 let count_error_lsb = abs(count - expected)
 let overflow_flag = v(overflow)[last] > half
+let early_trip_flag = v(early_trip)[last] > half
 
 * ----------------------------------------------------------------------------
 * Pedestal
@@ -104,6 +105,7 @@ echo "count = $&count"
 echo "expected_count = $&expected"
 echo "count_error_lsb = $&count_error_lsb"
 echo "overflow_flag = $&overflow_flag"
+echo "early_trip_flag = $&early_trip_flag"
 echo "ramp_us = $&ramp_us"
 let time_us = (t_done - t_start) * 1e6
 echo "time_us = $&time_us"

@@ -51,7 +51,7 @@ xw_t2    t2    0 cparasitic c=20f
 xw_t3    t3    0 cparasitic c=20f
 xw_t4    t4    0 cparasitic c=20f
 
-xmacro vdda vddd 0 clk rst_n start t0 t1 t2 t3 t4 done busy overflow wurl_ramp_gates
+xmacro vdda vddd 0 clk rst_n start t0 t1 t2 t3 t4 done busy overflow early_trip wurl_ramp_gates
 xw_done done 0 cparasitic c=5f
 
 .option reltol=1e-3

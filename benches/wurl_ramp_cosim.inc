@@ -15,7 +15,7 @@
 * edges, so the counter ran ahead wherever a time point fell in the band.
 
 .subckt wurl_ramp_cosim VDDA VDDD VSS clk rst_n start trim0 trim1 trim2 trim3 trim4
-+ done busy overflow
++ done busy overflow early_trip
 + count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10
 
 * input cells
@@ -35,12 +35,12 @@ ain [clk_i rstn_i start_i cmp_i] [clk_d rstn_d start_d cmp_d] to_logic
 
 * sequencer
 aseq [clk_d rstn_d start_d cmp_d]
-+ [ramp_rst_d c10_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d done_d busy_d overflow_d] sequencer
++ [ramp_rst_d c10_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d done_d busy_d overflow_d early_trip_d] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wurl_ramp_seq.vvp"]
 
 * bridges out of the sequencer
-aout [ramp_rst_d done_d busy_d overflow_d c0_d c1_d c2_d c3_d c4_d c5_d c6_d c7_d c8_d c9_d c10_d]
-+ [ramp_rst_x done busy overflow count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10] to_analog
+aout [ramp_rst_d done_d busy_d overflow_d early_trip_d c0_d c1_d c2_d c3_d c4_d c5_d c6_d c7_d c8_d c9_d c10_d]
++ [ramp_rst_x done busy overflow early_trip count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vddd} t_rise=50p t_fall=50p
 
 * reset driver

@@ -5,7 +5,8 @@
 
 .include $ROOT/build/synth/wurl_ramp_seq_gates.spice
 
-.subckt wurl_ramp_gates VDDA VDDD VSS clk rst_n start trim0 trim1 trim2 trim3 trim4 done busy overflow
+.subckt wurl_ramp_gates VDDA VDDD VSS clk rst_n start trim0 trim1 trim2 trim3 trim4
++ done busy overflow early_trip
 
 * input cells
 xin_clk   clk_i   clk   VDDD VSS sg13g2_buf_1
@@ -21,7 +22,7 @@ xin_t4    trim4_i trim4 VDDD VSS sg13g2_buf_1
 * synthesised sequencer
 xseq clk_i rstn_i start_i cmp_i ramp_rst
 + count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10
-+ done busy overflow VDDD VSS wurl_ramp_seq_gates
++ done busy overflow early_trip VDDD VSS wurl_ramp_seq_gates
 
 * reset driver and front end
 xout_rst rst ramp_rst VDDD VSS sg13g2_buf_2

@@ -13,7 +13,8 @@ module wurl_ramp_seq (
     output logic [10:0] count,
     output logic        done,
     output logic        busy,
-    output logic        overflow
+    output logic        overflow,
+    output logic        early_trip
 );
 
     localparam logic [1:0] HOLD  = 2'd0;
@@ -173,6 +174,19 @@ module wurl_ramp_seq (
         if (!reset_sync_n)  count_high <= 8'd0;
         else if (clear)     count_high <= 8'd0;
         else                count_high <= count_high + 8'd1;
+    end
+
+    // ------------------------------------------------------------------------
+    // Early trip flag
+    // ------------------------------------------------------------------------
+
+    // The flag rides on the gated clock, which ticks on every clear: it takes
+    // the synchronised comparator on the clear that ends the ramp reset and
+    // is cleared on the clears at a start and at the end of the hold. This
+    // keeps one more flop off the full-rate clock.
+    always_ff @(posedge high_clk or negedge reset_sync_n) begin
+        if (!reset_sync_n)  early_trip <= 1'b0;
+        else if (clear)     early_trip <= (state == RESET) & cmp_sync;
     end
 
 endmodule

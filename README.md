@@ -18,7 +18,7 @@ sg13g2_stdcell at VDDD = 1.2 V, and both share one VSS with the chip's logic.
   | ptat_core    |--------->| ramp_gen   |------>| comparator  |----->| wurl_ramp_seq |--> done
   | Q1:Q2 = 1:8  |    |     | C0 + 5-bit |   +-->| hv PMOS in, |      | (SV, 64 MHz)  |--> busy
   | rppd, OTA,   |    |     | trim, reset|   |   | 2nd stage   |      |               |--> overflow
-  | start-up     |    |     | steering   |   |   | on VDDD     |      +---------------+
+  | start-up     |    |     | steering   |   |   | on VDDD     |      +---------------+--> early_trip
   +--------------+    |     +------------+   |   +-------------+          ^ clk rst_n start
                       |        ^ rst, trim   | vbe                        |
                       +---->+------------+   |          rst <-------------+
@@ -31,6 +31,34 @@ the generator beside them (`gen_ptat_core.py`, `gen_ramp_gen.py`,
 `gen_comparator.py`), because they repeat regular units; `vbe_ref.sch` is
 hand-written. `spice/wurl_ramp_afe.spice` joins the leaves with estimated wire
 loads, and `rtl/wurl_ramp_seq.sv` is the sequencer.
+
+The macro's pins are listed below. Logic pins are at VDDD levels, and the
+trim pins drive ramp_gen's switches directly, with no register between.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDDA | supply | analog supply, 3.0 to 3.6 V |
+| VDDD | supply | sequencer and comparator output stage, 1.2 V ± 10 % |
+| VSS | ground | one ground for the analog and the chip's logic |
+| clk | input | 64 MHz count clock |
+| rst_n | input | asynchronous reset, active low, held low until VDDA has been within 3.0 to 3.6 V for 5 µs |
+| start | input | conversion request, rising edge |
+| trim[4:0] | input | ramp capacitor code, static during a conversion |
+| count[10:0] | output | cycles from ramp release to comparator trip |
+| done | output | count valid, held until the next start |
+| busy | output | high from reset release through the 128-cycle hold, and during a conversion |
+| overflow | output | no trip within 2047 cycles, count saturated |
+| early_trip | output | comparator already high in the last cycle of the ramp reset |
+
+A start edge is seen three clock edges after it arrives, and the ramp is
+then held in reset for 64 cycles before ramp_rst falls. early_trip takes
+the synchronised comparator on that release edge, which is the comparator
+as it stood two cycles earlier, and is cleared at the next start like
+overflow. With the comparator still high, a flagged conversion ends with
+count 0, done high and overflow low. A comparator that rises within the last two cycles of the reset gives
+count 0 or 1 without the flag, and no ramp at any corner trips that early,
+so a host can also treat any count below 2 as invalid. In every subcircuit
+of the sequencer and of the macro, early_trip follows overflow.
 
 The PTAT core is the one block that is drawn. `layout/ptat_core.tcl` places and
 wires it in Magic from a table of device sizes, and `make layout` writes its GDS
