@@ -15,7 +15,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 RUNS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views netlists layout layout-png rtl synth demo test pytest signoff pending crossings clean
+.PHONY: all views netlists layout layout-png rtl synth logic demo test pytest signoff pending crossings clean
 
 all: views demo
 
@@ -78,6 +78,10 @@ build/synth/wurl_ramp_seq.json: rtl/wurl_ramp_seq.sv scripts/synth_seq.tcl
 
 build/synth/wurl_ramp_seq_gates.spice: build/synth/wurl_ramp_seq.json scripts/netlist_spice.py
 	$(PYTHON) scripts/netlist_spice.py $< wurl_ramp_seq $(CELL_LIB)/spice/sg13g2_stdcell.spice $@
+
+# The testbenches of the sequencer in Icarus, as the logic bench runs them
+logic:
+	$(PYTHON) -m wurl_ramp.logic_bench
 
 # -----------------------------------------------------------------------------
 # One conversion at typical

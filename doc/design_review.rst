@@ -98,7 +98,10 @@ and what covers it now. A bench or row named here is in
      - serious
      - busy from reset release through the hold, a latched start run at
        its end, and a reset synchroniser.
-     - not built: logic bench cases
+     - logic_mismatches row, logic bench: a start seen on edge 3, 60, 126,
+       127, 128 and 129 after the synchronised release, one lost in the
+       synchroniser, a start held across the release, and releases at
+       several clock phases
    * - DR11
      - Slope runs at T + 2 K left the kit's range at the corners, and the
        npn13G2 card was measured at 27 C only.
