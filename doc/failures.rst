@@ -290,3 +290,46 @@ ripple injected into na and nb (the cascodes' drain junctions in the VDDA
 well are one path) or the loop recompensated for caps there. None of the
 attempts was kept. The ripple_shift row is met at every corner; the factor
 of two stands in signoff/pending (ripple_margin).
+
+11. Logic testbench clock ran slow
+==================================
+
+The first logic testbench ran at 1 ps precision, so its half period of
+7.8125 ns became 7.813 ns and the clock ran at 15.626 ns. After 300 to 500
+cycles the edges had drifted by half a nanosecond, and trips placed 0.3 ns
+after an edge gave one count less than the trip time predicts. The
+testbenches now run at 1 fs precision, where the period is exact.
+
+12. Early trip within the last two reset cycles
+===============================================
+
+early_trip takes the synchronised comparator in the last cycle of the ramp
+reset, which holds the comparator as it stood two edges before the release.
+The logic bench's trip-time check first expected the flag with every count
+of 0, and failed on a comparator that rose 1.5 cycles ahead of the release:
+the count stopped at 0 with no flag. A comparator that rises one to two
+cycles ahead of the release gives count 0, and one within the last cycle
+gives count 1, both without the flag. The flag stays as specified, the check
+expects it only for a comparator two or more cycles ahead, and WURL-RAMP,
+section 1, states the window. No ramp at any corner or code trips within 100
+counts of the release, so a count below 2 is never a reading.
+
+13. Start lost while the reset synchroniser releases
+====================================================
+
+A start pulse aimed at the first edge after the synchronised release ran no
+conversion. The start synchroniser is reset by the synchronised reset, so it
+first samples on that edge and the sequencer can see a start edge no sooner
+than the third. A pulse that ends within two edges of rst_n rising is lost,
+as one during reset is, while a start held high across the release runs. The
+sequencer keeps this behaviour. WURL-RAMP, section 1, states it, and the
+logic bench checks both the lost pulse and a start seen on the third edge.
+
+14. Flow core below 100 um
+==========================
+
+A core of 20 to 120 um on each side came out of the floorplan 99.84 by
+94.50 um, because the flow moved its lower left corner onto the site grid
+(0.48 by 3.78 um) at (20.16, 22.68) and kept only whole rows and sites. The
+core's corners are now given on that grid, and the core is 100.32 by
+102.06 um with 20.16 and 22.68 um between core and die.

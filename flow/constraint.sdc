@@ -17,8 +17,8 @@ set_timing_derate -early 0.95
 # -----------------------------------------------------------------------------
 # Ports
 # -----------------------------------------------------------------------------
-# start, cmp and rst_n are asynchronous and meet two flops first; they are
-# still given a budget so that every path stays bounded.
+# start, cmp and rst_n are asynchronous and meet two flops first. They are
+# still given a budget, so that every path from them stays bounded.
 
 set inputs [list [get_ports rst_n] [get_ports start] [get_ports cmp]]
 set_input_delay  $io_budget -clock clk $inputs

@@ -180,10 +180,10 @@ module wurl_ramp_seq (
     // Early trip flag
     // ------------------------------------------------------------------------
 
-    // The flag rides on the gated clock, which ticks on every clear: it takes
-    // the synchronised comparator on the clear that ends the ramp reset and
-    // is cleared on the clears at a start and at the end of the hold. This
-    // keeps one more flop off the full-rate clock.
+    // The flag is clocked through the clock gate, which passes an edge on
+    // every clear. It takes the synchronised comparator on the clear that
+    // ends the ramp reset, and zero on the clears at a start and at the end
+    // of the hold. This keeps one more flop off the full-rate clock.
     always_ff @(posedge high_clk or negedge reset_sync_n) begin
         if (!reset_sync_n)  early_trip <= 1'b0;
         else if (clear)     early_trip <= (state == RESET) & cmp_sync;

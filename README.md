@@ -84,8 +84,9 @@ sequencer runs in Icarus through d_cosim, or as kit cells at transistor level
 for the current. The View column says which: extracted means a whole-circuit
 run with the core extracted, model means the model bench's equations fed by
 such runs. The last line of that run was SIGNOFF OPEN: every row that failed
-stands in `signoff/pending`, where the rows of the agreement, the logic bench
-and the flow wait for their parts.
+stood in `signoff/pending`, where the rows of the agreement, the logic bench
+and the flow waited for their parts. The logic and flow rows have been met
+since (section 7).
 
 | Row | Limit | Figure | Corner | Bench | View |
 |---|---|---|---|---|---|
@@ -142,7 +143,10 @@ Two commands do all the set-up.
 | `make` | netlists the leaves, draws the PTAT core, compiles the sequencer for Icarus, maps it onto sg13g2_stdcell, and runs one conversion at typical, printing the count and the reading |
 | `make test` | runs pytest, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
-`make layout-png` redraws the committed picture of the core. `make crossings`
+`make layout-png` redraws the committed picture of the core. `make logic`
+runs the sequencer's testbenches in Icarus, `make flow` runs the sequencer
+through the OpenROAD flow into `build/flow/`, and `make flow-png` redraws the
+committed picture of the routed block (section 7). `make crossings`
 runs the checks of the plan outside CI (crossing corners, the model's SOA
 warnings, supply ramp and order, eight ripple phases) into `build/crossings/`;
 their results are written up in WURL-RAMP crossings. `.ci/run` installs the
@@ -181,6 +185,10 @@ runs' folders (6, 8, 9 and 8 minutes), because the bench runs as one command.
 The table sums to about 193 minutes, above the 177.7 CPU-minutes measured,
 because the runs shared the cores with each other and with other simulations
 on the machine, so a run's wall-clock time overstates its CPU time.
+
+The logic and flow benches came after that run. In `signoff sim` runs at
+commit 2752c88 the logic bench took 2.5 s and the flow bench 1.5
+CPU-minutes (73 s wall, two threads).
 
 ## 6. Conversion model
 
@@ -230,3 +238,84 @@ model leaves out the reset pedestal (0.49 mV at tt in the same run, which
 starts the transistor ramp about 8 ns early), the MIM temperature coefficient
 (3.6 ppm/K) and any ramp leakage above the 0.3 V hold level. A constant
 pedestal shifts the threshold like an offset and trims out.
+
+## 7. Sequencer bench and flow
+
+The logic bench (`wurl_ramp/logic_bench.py`) compiles two testbenches from
+`benches/logic/` in Icarus (`iverilog -g2012`), each with the RTL and the
+kit's cell models, because the upper count bits run on the clock from
+sg13g2_lgcp_1. A behavioural front end raises cmp a set time after ramp_rst
+falls and drops it when ramp_rst rises, or holds it high throughout.
+
+The self-checking testbench compares every output with a cycle reference
+model (`seq_model.sv`) half a cycle after each clock edge, the count whenever
+done is high, and each finished conversion with its trip time. From the
+trip, the count is floor(t · 64 MHz) + 2, saturated at 2047 with overflow,
+and a comparator that rose two or more cycles ahead of the release must give
+count 0 with early_trip. The testbench prints mismatches, the number of
+failed checks. The reset test starts from power-up with every flop unknown
+and start and cmp floating, asserts rst_n with the clock running, stopped
+high, stopped low and in a conversion, and prints reset_unknowns, the number
+of checks that found an output at X or Z. The bench fails when a testbench
+does not compile, stops early or prints its figure other than once.
+
+The sequences of the self-checking testbench are listed below.
+
+| Sequence | What it exercises |
+|---|---|
+| Reset release and hold | 128 hold cycles after the synchronised release, with rst_n released at several clock phases |
+| Start during the hold | starts seen on edges 3, 60, 126, 127, 128 (the last of the hold) and 129 after the release, one lost in the synchroniser, one held across the release |
+| Start while busy | starts in the ramp reset and in the count, and a start held through a conversion |
+| Back-to-back | six conversions, each started in the first idle cycle |
+| First counts | trips 0.3 to 60 ns after the release (counts 2 to 5) |
+| Last counts | counts 2046 and 2047 without overflow, then a trip one count later and none at all |
+| rst_n in a conversion | rst_n asserted in the ramp reset, in the count and in the hold, then a whole hold and conversion |
+| Comparator already high | cmp high through a whole conversion, and rising 0.5, 1.5, 2.5 and 3.5 cycles ahead of the release |
+| Random | 30 conversions with trips up to 2100 cycles, random start widths and extra starts, every sixth with cmp held high |
+
+In `signoff sim` at commit 53d86e1 the testbench made 235 817 checks over 67
+conversions (8 flagged, 2 saturated) with no mismatch, and the reset test
+made 9698 checks with no unknown output. The planted fault
+`tests/faults/overflow_from_count.patch` takes overflow from the saturated
+count instead of the comparator, which only a trip on the last count before
+saturation shows, and must fail the logic_mismatches row.
+
+`flow/run_flow.sh` runs the kit's OpenROAD-flow-scripts (`$FLOW_HOME`,
+platform ihp-sg13g2) on wurl_ramp_seq and writes everything under
+`build/flow/`. The flow's own `make lvs` fails as installed, so the script
+does not call it and LVS is left to signoff. The settings in
+`flow/config.mk` and `flow/constraint.sdc` are listed below.
+
+| Setting | Value |
+|---|---|
+| Clock | 15.625 ns (64 MHz), 0.1 ns uncertainty |
+| Derate | 5 % (late 1.05, early 0.95) |
+| Corners | slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C), hold margin 0.1 ns |
+| Ports | 20 % of the period on every input and output, inputs driven by sg13g2_buf_1, 20 fF on outputs |
+| Die and core | die 140.64 by 147.42 µm, core 100.32 by 102.06 µm with its corner at (20.16, 22.68) µm |
+| Clock tree | CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE 100 µm |
+| Fill | sg13g2_fill_1 and sg13g2_fill_2, no decap cells |
+| Tracks | 0.48 µm in x and 0.42 µm in y on Metal1 to Metal5, global routing adjustment 0.3 |
+
+The clock gate sg13g2_lgcp_1 is instantiated in the RTL, so synthesis keeps
+it although the platform lists it as a cell not to use, and the clock tree
+is built through it to the eight upper count bits and early_trip. The flow
+bench (`wurl_ramp/flow_bench.py`) runs the script and reads each corner's
+worst setup and hold slack from the finish report, where
+`flow/final_report.tcl` writes them in the flow's final step, checks that
+their worst agrees with the flow's own metrics, and takes the violations
+from the detailed router's metrics and report.
+
+The results of `signoff sim` at commit 2752c88 (routed layout, parasitics
+extracted by the flow) are listed below.
+
+| Figure | slow | fast |
+|---|---|---|
+| Setup slack | 10.851 ns | 11.773 ns |
+| Hold slack | 0.387 ns | 0.097 ns |
+
+Detailed routing ended with 0 violations. The block holds 168 cells of
+2730.7 µm² besides the fill: 27 flops, the clock gate, 15 clock buffers and
+inverters, 34 buffers added for timing (10 of them for hold after the clock
+tree) and 91 other gates. Core and die are 10 239 and 20 733 µm².
+`doc/wurl_ramp_seq_routed.png` shows the routed block.
