@@ -187,8 +187,8 @@ because the runs shared the cores with each other and with other simulations
 on the machine, so a run's wall-clock time overstates its CPU time.
 
 The logic and flow benches came after that run. In `signoff sim` runs at
-commit 2752c88 the logic bench took 2.5 s and the flow bench 1.5
-CPU-minutes (73 s wall, two threads).
+commit ca66af3 the logic bench took 2.5 s and the flow bench 1.4
+CPU-minutes (69 s wall, two threads).
 
 ## 6. Conversion model
 
@@ -273,7 +273,7 @@ The sequences of the self-checking testbench are listed below.
 | Comparator already high | cmp high through a whole conversion, and rising 0.5, 1.5, 2.5 and 3.5 cycles ahead of the release |
 | Random | 30 conversions with trips up to 2100 cycles, random start widths and extra starts, every sixth with cmp held high |
 
-In `signoff sim` at commit 53d86e1 the testbench made 235 817 checks over 67
+In `signoff sim` at commit ca66af3 the testbench made 238 159 checks over 67
 conversions (8 flagged, 2 saturated) with no mismatch, and the reset test
 made 9698 checks with no unknown output. The planted fault
 `tests/faults/overflow_from_count.patch` takes overflow from the saturated
@@ -306,7 +306,7 @@ worst setup and hold slack from the finish report, where
 their worst agrees with the flow's own metrics, and takes the violations
 from the detailed router's metrics and report.
 
-The results of `signoff sim` at commit 2752c88 (routed layout, parasitics
+The results of `signoff sim` at commit ca66af3 (routed layout, parasitics
 extracted by the flow) are listed below.
 
 | Figure | slow | fast |
