@@ -200,7 +200,7 @@ module seq_tb;
         cycles(4);
     endtask
 
-    int      seed = 20261224;
+    int      seed = 1;
     int      hold_edges[7] = '{1, 3, 60, 126, 127, 128, 129};
     realtime first_trips[6] = '{0.3, 5.0, 16.0, 25.0, 40.0, 60.0};
 
