@@ -273,12 +273,13 @@ The sequences of the self-checking testbench are listed below.
 | Comparator already high | cmp high through a whole conversion, and rising 0.5, 1.5, 2.5 and 3.5 cycles ahead of the release |
 | Random | 30 conversions with trips up to 2100 cycles, random start widths and extra starts, every sixth with cmp held high |
 
-In `signoff sim` at commit ca66af3 the testbench made 238 159 checks over 67
+In `signoff sim` at commit 219cccf the testbench made 223 666 checks over 68
 conversions (8 flagged, 2 saturated) with no mismatch, and the reset test
 made 9698 checks with no unknown output. The planted fault
 `tests/faults/overflow_from_count.patch` takes overflow from the saturated
 count instead of the comparator, which only a trip on the last count before
-saturation shows, and must fail the logic_mismatches row.
+saturation shows, and must fail the logic_mismatches row. Planted at commit
+d761650, it gave 9 mismatches, all on that conversion.
 
 `flow/run_flow.sh` runs the kit's OpenROAD-flow-scripts (`$FLOW_HOME`,
 platform ihp-sg13g2) on wurl_ramp_seq and writes everything under
