@@ -205,7 +205,7 @@ module seq_tb;
     realtime first_trips[6] = '{0.3, 5.0, 16.0, 25.0, 40.0, 60.0};
 
     initial begin
-        cmp_defaults();
+        set_defaults();
 
         scene = "reset release and hold";
         #40 release_reset(1.0);
@@ -317,7 +317,7 @@ module seq_tb;
         $finish;
     end
 
-    task automatic cmp_defaults();
+    task automatic set_defaults();
         void'($urandom(seed));
         analog.trip_ns   = 10650.0;
         analog.held_high = 1'b0;
