@@ -18,7 +18,7 @@ sg13g2_stdcell at VDDD = 1.2 V, and both share one VSS with the chip's logic.
   | ptat_core    |--------->| ramp_gen   |------>| comparator  |----->| wurl_ramp_seq |--> done
   | Q1:Q2 = 1:8  |    |     | C0 + 5-bit |   +-->| hv PMOS in, |      | (SV, 64 MHz)  |--> busy
   | rppd, OTA,   |    |     | trim, reset|   |   | 2nd stage   |      |               |--> overflow
-  | start-up     |    |     | steering   |   |   | on VDDD     |      +---------------+
+  | start-up     |    |     | steering   |   |   | on VDDD     |      +---------------+--> early_trip
   +--------------+    |     +------------+   |   +-------------+          ^ clk rst_n start
                       |        ^ rst, trim   | vbe                        |
                       +---->+------------+   |          rst <-------------+
@@ -31,6 +31,38 @@ the generator beside them (`gen_ptat_core.py`, `gen_ramp_gen.py`,
 `gen_comparator.py`), because they repeat regular units; `vbe_ref.sch` is
 hand-written. `spice/wurl_ramp_afe.spice` joins the leaves with estimated wire
 loads, and `rtl/wurl_ramp_seq.sv` is the sequencer.
+
+The macro's pins are listed below. Logic pins are at VDDD levels, and the
+trim pins drive ramp_gen's switches directly, with no register between.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDDA | supply | analog supply, 3.0 to 3.6 V |
+| VDDD | supply | sequencer and comparator output stage, 1.2 V ± 10 % |
+| VSS | ground | one ground for the analog and the chip's logic |
+| clk | input | 64 MHz count clock |
+| rst_n | input | asynchronous reset, active low, held low until VDDA has been within 3.0 to 3.6 V for 5 µs |
+| start | input | conversion request, rising edge |
+| trim[4:0] | input | ramp capacitor code, static during a conversion |
+| count[10:0] | output | cycles from ramp release to comparator trip |
+| done | output | count valid, held until the next start |
+| busy | output | high while rst_n is low, through the 128-cycle hold, and during a conversion |
+| overflow | output | no trip within 2047 cycles, count saturated |
+| early_trip | output | comparator already high in the last cycle of the ramp reset |
+
+rst_n is released through two synchronising flops, and the 128-cycle hold
+counts from the second edge. A start edge is seen three clock edges after it
+arrives, so a start pulse that ends within two edges of rst_n rising is
+lost, as one during reset is. A start in the hold is kept and runs at its
+end. The ramp is then held in reset for 64 cycles before ramp_rst falls.
+early_trip takes the synchronised comparator on that release edge, which is
+the comparator as it stood two cycles earlier, and is cleared at the next
+start like overflow. With the comparator still high, a flagged conversion
+ends with count 0, done high and overflow low. A comparator that rises
+within the last two cycles of the reset gives count 0 or 1 without the flag,
+and no ramp at any corner trips that early, so a host can also treat any
+count below 2 as invalid. In every subcircuit of the sequencer and of the
+macro, early_trip follows overflow.
 
 The PTAT core is the one block that is drawn. `layout/ptat_core.tcl` places and
 wires it in Magic from a table of device sizes, and `make layout` writes its GDS
@@ -52,8 +84,9 @@ sequencer runs in Icarus through d_cosim, or as kit cells at transistor level
 for the current. The View column says which: extracted means a whole-circuit
 run with the core extracted, model means the model bench's equations fed by
 such runs. The last line of that run was SIGNOFF OPEN: every row that failed
-stands in `signoff/pending`, where the rows of the agreement, the logic bench
-and the flow wait for their parts.
+stood in `signoff/pending`, where the rows of the agreement, the logic bench
+and the flow waited for their parts. The logic and flow rows have been met
+since (section 7).
 
 | Row | Limit | Figure | Corner | Bench | View |
 |---|---|---|---|---|---|
@@ -110,7 +143,10 @@ Two commands do all the set-up.
 | `make` | netlists the leaves, draws the PTAT core, compiles the sequencer for Icarus, maps it onto sg13g2_stdcell, and runs one conversion at typical, printing the count and the reading |
 | `make test` | runs pytest, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
-`make layout-png` redraws the committed picture of the core. `make crossings`
+`make layout-png` redraws the committed picture of the core. `make logic`
+runs the sequencer's testbenches in Icarus, `make flow` runs the sequencer
+through the OpenROAD flow into `build/flow/`, and `make flow-png` redraws the
+committed picture of the routed block (section 7). `make crossings`
 runs the checks of the plan outside CI (crossing corners, the model's SOA
 warnings, supply ramp and order, eight ripple phases) into `build/crossings/`;
 their results are written up in WURL-RAMP crossings. `.ci/run` installs the
@@ -149,6 +185,10 @@ runs' folders (6, 8, 9 and 8 minutes), because the bench runs as one command.
 The table sums to about 193 minutes, above the 177.7 CPU-minutes measured,
 because the runs shared the cores with each other and with other simulations
 on the machine, so a run's wall-clock time overstates its CPU time.
+
+The logic and flow benches came after that run. In `signoff sim` runs at
+commit ca66af3 the logic bench took 2.5 s and the flow bench 1.4
+CPU-minutes (69 s wall, two threads).
 
 ## 6. Conversion model
 
@@ -198,3 +238,85 @@ model leaves out the reset pedestal (0.49 mV at tt in the same run, which
 starts the transistor ramp about 8 ns early), the MIM temperature coefficient
 (3.6 ppm/K) and any ramp leakage above the 0.3 V hold level. A constant
 pedestal shifts the threshold like an offset and trims out.
+
+## 7. Sequencer bench and flow
+
+The logic bench (`wurl_ramp/logic_bench.py`) compiles two testbenches from
+`benches/logic/` in Icarus (`iverilog -g2012`), each with the RTL and the
+kit's cell models, because the upper count bits run on the clock from
+sg13g2_lgcp_1. A behavioural front end raises cmp a set time after ramp_rst
+falls and drops it when ramp_rst rises, or holds it high throughout.
+
+The self-checking testbench compares every output with a cycle reference
+model (`seq_model.sv`) half a cycle after each clock edge, the count whenever
+done is high, and each finished conversion with its trip time. From the
+trip, the count is floor(t · 64 MHz) + 2, saturated at 2047 with overflow,
+and a comparator that rose two or more cycles ahead of the release must give
+count 0 with early_trip. The testbench prints mismatches, the number of
+failed checks. The reset test starts from power-up with every flop unknown
+and start and cmp floating, asserts rst_n with the clock running, stopped
+high, stopped low and in a conversion, and prints reset_unknowns, the number
+of checks that found an output at X or Z. The bench fails when a testbench
+does not compile, stops early or prints its figure other than once.
+
+The sequences of the self-checking testbench are listed below.
+
+| Sequence | What it exercises |
+|---|---|
+| Reset release and hold | 128 hold cycles after the synchronised release, with rst_n released at several clock phases |
+| Start during the hold | starts seen on edges 3, 60, 126, 127, 128 (the last of the hold) and 129 after the release, one lost in the synchroniser, one held across the release |
+| Start while busy | starts in the ramp reset and in the count, and a start held through a conversion |
+| Back-to-back | six conversions, each started in the first idle cycle |
+| First counts | trips 0.3 to 60 ns after the release (counts 2 to 5) |
+| Last counts | counts 2046 and 2047 without overflow, then a trip one count later and none at all |
+| rst_n in a conversion | rst_n asserted in the ramp reset, in the count and in the hold, then a whole hold and conversion |
+| Comparator already high | cmp high through a whole conversion, and rising 0.5, 1.5, 2.5 and 3.5 cycles ahead of the release |
+| Random | 30 conversions with trips up to 2100 cycles, random start widths and extra starts, every sixth with cmp held high |
+
+In `signoff sim` at commit 219cccf the testbench made 223 666 checks over 68
+conversions (8 flagged, 2 saturated) with no mismatch, and the reset test
+made 9698 checks with no unknown output. The planted fault
+`tests/faults/overflow_from_count.patch` takes overflow from the saturated
+count instead of the comparator, which only a trip on the last count before
+saturation shows, and must fail the logic_mismatches row. Planted at commit
+d761650, it gave 9 mismatches, all on that conversion.
+
+`flow/run_flow.sh` runs the kit's OpenROAD-flow-scripts (`$FLOW_HOME`,
+platform ihp-sg13g2) on wurl_ramp_seq and writes everything under
+`build/flow/`. The flow's own `make lvs` fails as installed, so the script
+does not call it and LVS is left to signoff. The settings in
+`flow/config.mk` and `flow/constraint.sdc` are listed below.
+
+| Setting | Value |
+|---|---|
+| Clock | 15.625 ns (64 MHz), 0.1 ns uncertainty |
+| Derate | 5 % (late 1.05, early 0.95) |
+| Corners | slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C), hold margin 0.1 ns |
+| Ports | 20 % of the period on every input and output, inputs driven by sg13g2_buf_1, 20 fF on outputs |
+| Die and core | die 140.64 by 147.42 µm, core 100.32 by 102.06 µm with its corner at (20.16, 22.68) µm |
+| Clock tree | CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE 100 µm |
+| Fill | sg13g2_fill_1 and sg13g2_fill_2, no decap cells |
+| Tracks | 0.48 µm in x and 0.42 µm in y on Metal1 to Metal5, global routing adjustment 0.3 |
+
+The clock gate sg13g2_lgcp_1 is instantiated in the RTL, so synthesis keeps
+it although the platform lists it as a cell not to use, and the clock tree
+is built through it to the eight upper count bits and early_trip. The flow
+bench (`wurl_ramp/flow_bench.py`) runs the script and reads each corner's
+worst setup and hold slack from the finish report, where
+`flow/final_report.tcl` writes them in the flow's final step, checks that
+their worst agrees with the flow's own metrics, and takes the violations
+from the detailed router's metrics and report.
+
+The results of `signoff sim` at commit ca66af3 (routed layout, parasitics
+extracted by the flow) are listed below.
+
+| Figure | slow | fast |
+|---|---|---|
+| Setup slack | 10.851 ns | 11.773 ns |
+| Hold slack | 0.387 ns | 0.097 ns |
+
+Detailed routing ended with 0 violations. The block holds 168 cells of
+2730.7 µm² besides the fill: 27 flops, the clock gate, 15 clock buffers and
+inverters, 34 buffers added for timing (10 of them for hold after the clock
+tree) and 91 other gates. Core and die are 10 239 and 20 733 µm².
+`doc/wurl_ramp_seq_routed.png` shows the routed block.
