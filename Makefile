@@ -15,11 +15,11 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 RUNS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views netlists layout layout-png rtl synth demo test pytest signoff pending crossings clean
+.PHONY: all views netlists layout layout-png rtl synth model demo test pytest signoff pending crossings clean
 
 all: views demo
 
-views: netlists layout rtl synth
+views: netlists layout rtl synth model
 
 # -----------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -78,6 +78,16 @@ build/synth/wurl_ramp_seq.json: rtl/wurl_ramp_seq.sv scripts/synth_seq.tcl
 
 build/synth/wurl_ramp_seq_gates.spice: build/synth/wurl_ramp_seq.json scripts/netlist_spice.py
 	$(PYTHON) scripts/netlist_spice.py $< wurl_ramp_seq $(CELL_LIB)/spice/sg13g2_stdcell.spice $@
+
+# -----------------------------------------------------------------------------
+# Verilog-A model of the front end
+# -----------------------------------------------------------------------------
+
+model: build/model/wurl_ramp_afe.osdi
+
+build/model/wurl_ramp_afe.osdi: model/wurl_ramp_afe.va
+	@mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
 
 # -----------------------------------------------------------------------------
 # One conversion at typical
