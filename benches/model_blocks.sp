@@ -120,8 +120,13 @@ dc temp -40 125 5
 wrdata ramp_temp.txt i(vhold) v(xdut.xafe.xafe.vbe)
 
 * ----------------------------------------------------------------------------
-* Comparator offset and delay over temperature
+* Comparator offset and delay, and the swing, over temperature
 * ----------------------------------------------------------------------------
+* The ramp node's capacitance over the swing is taken again at code 16 at
+* each of these temperatures, because the comparator's input capacitance
+* rises near its trip at VBE, which moves with temperature, and the switch
+* junctions grow hot. Taken at the corner temperature alone, the swing put
+* the ramp time at tt 0.2 % long at -40 C and 0.4 % short at 125 C.
 * The offset is the ramp level at which the output crosses VDDD/2, less
 * VBE, in a sweep of 0.5 mV/us from 25 mV below VBE. The output jumps within
 * a few uV, and a DC sweep whose step lands in that span stopped with
@@ -139,6 +144,20 @@ foreach temp_c -40 0 40 85 125
   op
   set vbe = "$&v(xdut.xafe.xafe.vbe)"
   set ramp_current = "$&i(vhold)"
+
+  alter vt0 dc = 0
+  alter vt1 dc = 0
+  alter vt2 dc = 0
+  alter vt3 dc = 0
+  alter vt4 dc = $supply_d
+  set suffix = "_$point"
+  foreach level_mv 0 100 200 300 400 500 600 700 800 900
+    let level = $level_mv / 1000
+    alter vhold dc = $&level
+    ac lin 1 100k 100k
+    let cap_pf = abs(imag(i(vhold))) / (2 * pi * 100e3) * 1e12
+    echo "swing_cap_pf_mv$level_mv$suffix = $&cap_pf"
+  end
 
   let start = $vbe - 25m
   alterparam hold_level = $vbe

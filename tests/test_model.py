@@ -56,6 +56,20 @@ def test_swing_excess_by_hand():
     assert extra == pytest.approx(90e-9, rel=1e-6)
 
 
+def test_swing_over_temperature_by_hand():
+    # 0.2 fF/K more at every level: at 125 C the ramp holds 20 fF more than
+    # at 25 C, 13 ns at 0.5 uA over the 0.651 V threshold
+    rows = tuple(tuple(9.6e-12 + 0.2e-15 * (temp - 25) for _ in range(3)) for temp in COMPARATOR_C)
+    blocks = plain_blocks(swing_temp_cap_f=rows)
+    assert model.swing_excess(blocks, 0.6, 25) == pytest.approx(0, abs=1e-20)
+    assert model.swing_excess(blocks, 0.6, 125) == pytest.approx(20e-15)
+    assert model.swing_excess(blocks, 0.6) == pytest.approx(0, abs=1e-20)
+    current = model.ramp_current(blocks, 125)
+    level = model.vbe(blocks, 125) + model.comparator_offset(blocks, 125)
+    extra = model.ramp_time(blocks, 16, 125) - model.ramp_time(plain_blocks(), 16, 125)
+    assert extra == pytest.approx(20e-15 * level / current, rel=1e-6)
+
+
 def test_offset_raises_the_threshold():
     # -1 mV takes 2 mV of ramp off the +1 mV case: 9.6 pF x 2 mV / 0.5 uA
     low = plain_blocks(offset_v=(-1e-3,) * 5)
@@ -91,6 +105,10 @@ def test_blocks_refuse_bad_figures():
         plain_blocks(ramp_current_a=tuple(reversed(plain_blocks().ramp_current_a)))
     with pytest.raises(MeasureError):
         plain_blocks(comparator_c=(-40, 125), offset_v=(0.0, 0.0), delay_low_s=(3e-8,) * 2, delay_high_s=(4e-8,) * 2)
+    with pytest.raises(MeasureError):
+        plain_blocks(swing_temp_cap_f=((9.6e-12,) * 3,) * 4)
+    with pytest.raises(MeasureError):
+        plain_blocks(swing_temp_cap_f=((9.6e-12, 9.6e-12, math.inf),) * 5)
 
 
 # ----------------------------------------------------------------------------
@@ -146,6 +164,7 @@ def write_run(folder, skip=None, garble_sweep=False):
     for point, temp in enumerate(COMPARATOR_C, 1):
         lines += [f"comparator_temp_c_{point} = {temp}", f"comparator_offset_mv_{point} = 1",
                   f"comparator_delay_low_ns_{point} = 30", f"comparator_delay_high_ns_{point} = 40"]
+        lines += [f"swing_cap_pf_mv{level}_{point} = 9.6" for level in model_bench.SWING_MV]
     lines = [line for line in lines if not skip or not line.startswith(f"{skip} ")]
     (folder / "run.log").write_text("\n".join(lines) + "\n")
     rows = [f"{temp:.6e} {current:.9e} {temp:.6e} {level:.9e}"
@@ -162,7 +181,7 @@ def test_run_folder_gives_the_blocks(tmp_path):
     assert model.ramp_time(blocks, 16, 25) == pytest.approx(model.ramp_time(plain_blocks(), 16, 25), rel=1e-6)
 
 
-@pytest.mark.parametrize("skip", ["cap_pf_code7", "comparator_delay_high_ns_3", "ota_offset_mv"])
+@pytest.mark.parametrize("skip", ["cap_pf_code7", "comparator_delay_high_ns_3", "ota_offset_mv", "swing_cap_pf_mv600_4"])
 def test_missing_figure_fails(tmp_path, skip):
     write_run(tmp_path, skip=skip)
     with pytest.raises(MeasureError):

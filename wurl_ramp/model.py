@@ -28,6 +28,7 @@ class Blocks:
     swing_v, swing_cap_f              ramp capacitance at code 16 from 0 V up
     comparator_c, offset_v            comparator trip level less VBE
     delay_low_s, delay_high_s         comparator delay at the slopes of codes 0 and 31
+    swing_temp_cap_f                  the swing again at each comparator temperature
     """
 
     sweep_c: tuple
@@ -40,9 +41,12 @@ class Blocks:
     offset_v: tuple
     delay_low_s: tuple
     delay_high_s: tuple
+    swing_temp_cap_f: tuple = ()
 
     def __post_init__(self):
         for name, values in vars(self).items():
+            if name == "swing_temp_cap_f":
+                values = [value for row in values for value in row]
             if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
                 raise MeasureError(f"{name} holds a value that is not a finite number: {values}")
 
@@ -73,6 +77,11 @@ class Blocks:
             raise MeasureError(f"the comparator temperatures must span {TEMP_MIN_C:g} to {TEMP_MAX_C:g} C")
         if min(self.delay_low_s + self.delay_high_s) <= 0:
             raise MeasureError("a comparator delay is not positive")
+        if self.swing_temp_cap_f:
+            if len(self.swing_temp_cap_f) != points.size or any(len(row) != swing.size for row in self.swing_temp_cap_f):
+                raise MeasureError("the swing over temperature needs one capacitance a level at each comparator temperature")
+            if min(min(row) for row in self.swing_temp_cap_f) <= 0:
+                raise MeasureError("a swing capacitance over temperature is not positive")
 
 
 # ----------------------------------------------------------------------------
@@ -103,20 +112,31 @@ def capacitance(blocks, code):
     return blocks.cap_f[code]
 
 
-def swing_excess(blocks, threshold_v):
+def swing_cap(blocks, temp_c=None):
+    """Ramp capacitance at code 16 at each swing level: at the corner
+    temperature, or at temp_c from a parabola through the comparator
+    temperatures where the run took the swing there."""
+    if temp_c is None or not blocks.swing_temp_cap_f:
+        return np.asarray(blocks.swing_cap_f)
+    rows = np.asarray(blocks.swing_temp_cap_f)
+    return np.array([_comparator_fit(blocks, rows[:, level], temp_c) for level in range(rows.shape[1])])
+
+
+def swing_excess(blocks, threshold_v, temp_c=None):
     """Mean capacitance over a ramp from 0 V to the threshold, less its value
-    at the hold level. It is taken at code 16 and holds for every code,
-    because the trim units add MIM and switch in proportion to weight."""
+    at the hold level and the corner temperature. It is taken at code 16 and
+    holds for every code, because the trim units add MIM and switch in
+    proportion to weight."""
     _inside(threshold_v, 1e-3, blocks.swing_v[-1])
-    excess = np.asarray(blocks.swing_cap_f) - np.interp(HOLD_LEVEL_V, blocks.swing_v, blocks.swing_cap_f)
+    excess = swing_cap(blocks, temp_c) - np.interp(HOLD_LEVEL_V, blocks.swing_v, blocks.swing_cap_f)
     below = np.asarray(blocks.swing_v) < threshold_v
     levels = np.append(np.asarray(blocks.swing_v)[below], threshold_v)
     values = np.append(excess[below], np.interp(threshold_v, blocks.swing_v, excess))
     return float(np.trapezoid(values, levels)) / threshold_v
 
 
-def ramp_capacitance(blocks, code, threshold_v):
-    return capacitance(blocks, code) + swing_excess(blocks, threshold_v)
+def ramp_capacitance(blocks, code, threshold_v, temp_c=None):
+    return capacitance(blocks, code) + swing_excess(blocks, threshold_v, temp_c)
 
 
 def _comparator_fit(blocks, values, temp_c):
@@ -142,9 +162,9 @@ def comparator_delay(blocks, code, temp_c):
 
 def ramp_time(blocks, code, temp_c):
     """t = C(code) (VBE + V_offset) / I_ramp + t_delay, from the release edge,
-    with C(code) taken over the ramp's swing."""
+    with C(code) taken over the ramp's swing at this temperature."""
     threshold = vbe(blocks, temp_c) + comparator_offset(blocks, temp_c)
-    charge = ramp_capacitance(blocks, code, threshold) * threshold
+    charge = ramp_capacitance(blocks, code, threshold, temp_c) * threshold
     return charge / ramp_current(blocks, temp_c) + comparator_delay(blocks, code, temp_c)
 
 

@@ -1,5 +1,5 @@
 # ============================================================================
-# model_bench.py  -  block runs, conversion model and trim
+# model_bench.py  -  block runs, Verilog-A model and trim
 # ============================================================================
 
 import resource
@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import model, spice_run, trim
+from . import afe_model, model, spice_run, trim
 from .measure import MeasureError, read_wrdata, worst
 
 DECK = Path("benches") / "model_blocks.sp"
@@ -28,6 +28,7 @@ def figure_names():
     names += [f"swing_cap_pf_mv{level}" for level in SWING_MV]
     for point in range(1, COMPARATOR_POINTS + 1):
         names += [f"comparator_{name}_{point}" for name in ("temp_c", "offset_mv", "delay_low_ns", "delay_high_ns")]
+        names += [f"swing_cap_pf_mv{level}_{point}" for level in SWING_MV]
     return names
 
 
@@ -53,6 +54,8 @@ def read_blocks(folder):
         offset_v=series("offset_mv", 1e-3),
         delay_low_s=series("delay_low_ns", 1e-9),
         delay_high_s=series("delay_high_ns", 1e-9),
+        swing_temp_cap_f=tuple(tuple(found[f"swing_cap_pf_mv{level}_{point}"] * 1e-12 for level in SWING_MV)
+                               for point in range(1, COMPARATOR_POINTS + 1)),
     )
     return blocks, found["ota_offset_mv"]
 
@@ -61,20 +64,47 @@ def read_blocks(folder):
 # Bench
 # ----------------------------------------------------------------------------
 
+def corner_settings():
+    settings = spice_run.environment(("SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_VDDD"))
+    try:
+        return {name: float(value) for name, value in settings.items()}
+    except ValueError as error:
+        raise MeasureError(f"corner setting: {error}") from None
+
+
+def blocks_deck(root, settings):
+    return spice_run.with_models(spice_run.inline(Path(root) / DECK, root), settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"])
+
+
+def run_blocks(root, settings):
+    """The block deck in its own folder; the block figures and OTA offset."""
+    folder = Path(settings["SIGNOFF_DIR"]) / "blocks"
+    process = spice_run.start(folder, blocks_deck(root, settings), settings["PDK_ROOT"])
+    if process.wait() != 0:
+        raise MeasureError(f"ngspice exited with {process.returncode} in {folder}")
+    return read_blocks(folder)
+
+
 def main():
     started = time.monotonic()
     settings = spice_run.environment()
+    corner = corner_settings()
     root = Path.cwd()
-    folder = Path(settings["SIGNOFF_DIR"]) / "blocks"
+    blocks, ota_offset_mv = run_blocks(root, settings)
+    parameters = afe_model.fit(blocks)
 
-    deck = spice_run.with_models(spice_run.inline(root / DECK, root), settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"])
-    process = spice_run.start(folder, deck, settings["PDK_ROOT"])
-    if process.wait() != 0:
-        raise MeasureError(f"ngspice exited with {process.returncode} in {folder}")
-    blocks, ota_offset_mv = read_blocks(folder)
+    # Every code at every reading temperature runs at once, which holds both
+    # insertions as well, so the trim needs no second run.
+    points = [afe_model.Point(code, temp_c) for temp_c in READING_TEMPS_C for code in model.CODES]
+    points.append(afe_model.Point(CHECK_CODE, CHECK_TEMP_C))
+    times = afe_model.simulate(Path(settings["SIGNOFF_DIR"]) / "model", parameters, points,
+                               corner["SIGNOFF_TEMP"], corner["SIGNOFF_VDDD"], corner["SIGNOFF_VDD"], root)
+
+    def ramp_time(code, temp_c):
+        return times[afe_model.Point(code, temp_c)]
 
     def count_at(code, temp_c):
-        return model.count(blocks, code, temp_c)
+        return afe_model.count(ramp_time(code, temp_c))
 
     # two insertions, then readings over the range
     fitted = trim.two_insertions(count_at)
@@ -89,12 +119,14 @@ def main():
     print(f"slope_a = {fitted.slope:.2f}")
     print(f"offset_b = {fitted.offset:.3f}")
     for label, temp_c in (("cold", -40), ("first", 25), ("hot", 125)):
-        print(f"ramp_us_{label} = {model.ramp_time(blocks, fitted.code, temp_c) * 1e6:.4f}")
-    print(f"ramp_us_code{CHECK_CODE}_{CHECK_TEMP_C}c = {model.ramp_time(blocks, CHECK_CODE, CHECK_TEMP_C) * 1e6:.4f}")
-    threshold = model.vbe(blocks, trim.FIRST_INSERTION_C) + model.comparator_offset(blocks, trim.FIRST_INSERTION_C)
-    print(f"swing_excess_ff = {model.swing_excess(blocks, threshold) * 1e15:.2f}")
-    print(f"cap_ratio_0 = {blocks.cap_f[0] / blocks.cap_f[CHECK_CODE]:.5f}")
-    print(f"cap_ratio_31 = {blocks.cap_f[-1] / blocks.cap_f[CHECK_CODE]:.5f}")
+        print(f"ramp_us_{label} = {ramp_time(fitted.code, temp_c) * 1e6:.4f}")
+    print(f"ramp_us_code{CHECK_CODE}_{CHECK_TEMP_C}c = {ramp_time(CHECK_CODE, CHECK_TEMP_C) * 1e6:.4f}")
+    level = afe_model.threshold(parameters, trim.FIRST_INSERTION_C)
+    print(f"swing_excess_ff = {afe_model.swing_charge(parameters, level, trim.FIRST_INSERTION_C) / level * 1e15:.2f}")
+    print(f"cap_ratio_0 = {afe_model.code_cap(parameters, 0) / afe_model.code_cap(parameters, CHECK_CODE):.5f}")
+    print(f"cap_ratio_31 = {afe_model.code_cap(parameters, 31) / afe_model.code_cap(parameters, CHECK_CODE):.5f}")
+    for name, scale, unit in (("tau", 1e9, "ns"), ("width", 1e3, "mv")):
+        print(f"comparator_{name}_{unit} = {afe_model.comparator_law(parameters, name, corner['SIGNOFF_TEMP']) * scale:.4f}")
     print(f"trim_error_k = {max(abs(error) for error in errors):.4f}")
     print(f"untrimmed_k = {worst(untrimmed):.4f}")
     print(f"ota_offset_mv = {ota_offset_mv:.5f}")

@@ -62,18 +62,21 @@ def with_models(body, header, netlist):
     return f"{title}\n.include {header}\n.include {netlist}\n{rest}\n"
 
 
-def spiceinit(pdk_root):
-    osdi = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+def spiceinit(pdk_root, osdi=()):
+    """Settings and compiled models: the kit's where pdk_root is given, then osdi."""
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    lines += [f"osdi {osdi / name}" for name in OSDI]
+    if pdk_root:
+        kit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+        lines += [f"osdi {kit / name}" for name in OSDI]
+    lines += [f"osdi {path}" for path in osdi]
     return "\n".join(lines) + "\n"
 
 
-def start(folder, deck_text, pdk_root):
+def start(folder, deck_text, pdk_root, osdi=()):
     """Start ngspice on a deck in its own folder; returns the process."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit(pdk_root))
+    (folder / ".spiceinit").write_text(spiceinit(pdk_root, osdi))
     (folder / "run.sp").write_text(deck_text)
     log = open(folder / "run.log", "w")
     # ngspice's notes go to stderr unbuffered, so stdout is line-buffered to
