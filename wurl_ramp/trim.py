@@ -15,11 +15,11 @@ FIRST_INSERTION_C = 25
 SECOND_INSERTION_C = 125
 
 # Design constants for an untrimmed reading, from the model bench at tt
-# without mismatch, schematic: code 16, N1 = 691.601 at 25 C and
-# N2 = 406.571 at 125 C.
+# without mismatch, Verilog-A model fitted to the extracted core and the
+# schematic blocks: code 16, N1 = 691.633 at 25 C and N2 = 408.384 at 125 C.
 NOMINAL_CODE   = 16
-NOMINAL_SLOPE  = 338354.47
-NOMINAL_OFFSET = -443.245
+NOMINAL_SLOPE  = 336241.17
+NOMINAL_OFFSET = -436.125
 
 
 def fit_codes(codes, counts):
