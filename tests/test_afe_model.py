@@ -65,7 +65,7 @@ def hand_blocks():
 # ----------------------------------------------------------------------------
 
 def test_step_through_the_lag_takes_ln2():
-    assert afe_model.lag_delay(1e-3) == pytest.approx(math.log(2), rel=1e-4)
+    assert afe_model.lag_delay(1e-2) == pytest.approx(math.log(2), rel=1e-4)
     assert afe_model.lag_delay(50) == pytest.approx(1.0, abs=1e-3)
 
 
@@ -78,9 +78,24 @@ def test_lag_fit_recovers_tau_and_width():
     assert width == pytest.approx(WIDTH_V, rel=1e-2)
 
 
-def test_lag_fit_refuses_swapped_slopes():
+def test_lag_fit_takes_the_slopes_in_either_order():
+    fast, slow = 0.09e6, 0.05e6
+    low = TAU_S * afe_model.lag_delay(WIDTH_V / (fast * TAU_S))
+    high = TAU_S * afe_model.lag_delay(WIDTH_V / (slow * TAU_S))
+    assert afe_model.comparator_lag(high, slow, low, fast) == pytest.approx(afe_model.comparator_lag(low, fast, high, slow))
+
+
+def test_equal_slopes_give_the_narrowest_width():
+    tau, width = afe_model.comparator_lag(30e-9, 0.05e6, 30e-9, 0.05e6)
+    assert tau == pytest.approx(30e-9 / afe_model.lag_delay(afe_model.SPREAD_MIN), rel=1e-6)
+    assert width == pytest.approx(afe_model.SPREAD_MIN * 0.05e6 * tau)
+
+
+def test_lag_fit_refuses_a_bad_delay():
     with pytest.raises(MeasureError):
-        afe_model.comparator_lag(30e-9, 0.05e6, 32e-9, 0.09e6)
+        afe_model.comparator_lag(0.0, 0.09e6, 32e-9, 0.05e6)
+    with pytest.raises(MeasureError):
+        afe_model.comparator_lag(30e-9, -0.09e6, 32e-9, 0.05e6)
 
 
 # ----------------------------------------------------------------------------

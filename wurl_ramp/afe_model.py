@@ -49,10 +49,10 @@ SPREAD_MAX = 20.0
 
 @lru_cache(maxsize=1)
 def _delay_table():
-    spreads = np.geomspace(1e-3, 1e2, 201)
+    spreads = np.geomspace(1e-2, 1e2, 161)
     delays = []
     for spread in spreads:
-        x, step = np.linspace(-max(30 * spread, 20.0), 8.0, 400001, retstep=True)
+        x, step = np.linspace(-10 * spread - 20.0, 8.0, 100001, retstep=True)
         drive = 0.5 * (1 + np.tanh(x / spread))
         decay = math.exp(-step)
         lagged = lfilter([step / 2, step / 2 * decay], [1, -decay], drive)
@@ -68,22 +68,23 @@ def lag_delay(spread):
     return float(np.interp(math.log(spread), np.log(spreads), delays))
 
 
-def comparator_lag(delay_low_s, slope_low, delay_high_s, slope_high):
-    """tau and width of the tanh and lag from the delays at two ramp slopes,
-    slope_low being the steeper one (code 0).
+def comparator_lag(delay_a_s, slope_a, delay_b_s, slope_b):
+    """tau and width of the tanh and lag from the delays at two ramp slopes.
 
     Two widths can give the same pair of delays, and the narrower is kept.
     The slower slope lengthens the delay by at most about 9 % in this form,
-    so a larger measured ratio is met in the least-squares sense."""
-    if not slope_low > slope_high > 0:
-        raise MeasureError("the comparator fit needs the code 0 slope above the code 31 slope")
-    if min(delay_low_s, delay_high_s) <= 0:
+    so a larger measured ratio is met in the least-squares sense, and a
+    shorter delay at the slower slope gives the narrowest width allowed."""
+    if min(slope_a, slope_b) <= 0:
+        raise MeasureError("the comparator fit needs two positive ramp slopes")
+    if min(delay_a_s, delay_b_s) <= 0:
         raise MeasureError("a comparator delay is not positive")
-    ratio = slope_low / slope_high
+    (delay_fast, fast), (delay_slow, slow) = sorted(((delay_a_s, slope_a), (delay_b_s, slope_b)), key=lambda pair: -pair[1])
+    ratio = fast / slow
     spreads = np.geomspace(SPREAD_MIN, SPREAD_MAX / ratio, 400)
     gains = np.array([lag_delay(ratio * spread) / lag_delay(spread) for spread in spreads])
     peak = int(np.argmax(gains))
-    wanted = delay_high_s / delay_low_s
+    wanted = delay_slow / delay_fast
     if wanted >= gains[peak]:
         spread = spreads[peak]
     elif wanted <= gains[0]:
@@ -91,8 +92,8 @@ def comparator_lag(delay_low_s, slope_low, delay_high_s, slope_high):
     else:
         spread = float(np.interp(wanted, gains[:peak + 1], spreads[:peak + 1]))
     low, high = lag_delay(spread), lag_delay(ratio * spread)
-    tau = (delay_low_s * low + delay_high_s * high) / (low ** 2 + high ** 2)
-    return tau, spread * slope_low * tau
+    tau = (delay_fast * low + delay_slow * high) / (low ** 2 + high ** 2)
+    return tau, spread * fast * tau
 
 
 # ----------------------------------------------------------------------------
