@@ -276,9 +276,9 @@ def trip_times(folder, points):
     return times
 
 
-def simulate(folder, parameters, points, corner_temp_c, vddd, vdda, root=Path.cwd()):
+def simulate(folder, parameters, points, corner_temp_c, vddd, vdda, root=None):
     """Run the model at every point in its own folder; release-to-trip times."""
-    osdi = (Path(root) / OSDI).resolve()
+    osdi = (Path(root or Path.cwd()) / OSDI).resolve()
     if not osdi.is_file():
         raise MeasureError(f"{osdi} is missing: run make views")
     points = list(points)
