@@ -146,7 +146,7 @@ with the shortest simulation that could show it.
        delay at the ramp slopes of codes 0 and 31 at five temperatures from
        -40 to 125 C, at every corner.
      - comparator_delay and comparator_delay_spread rows; trim_error row
-       through the model bench
+       through the model bench; model_agreement_corners row (section 4)
    * - R2.2
      - An off trim bit still loads the ramp through its switch, so a
        straight line fitted over the codes misstates C at the chosen code.
@@ -245,3 +245,27 @@ below were found and fixed.
        met.
      - ripple_shift row at every corner; eight-phase runs in the
        crossings, section 4
+
+4. Verilog-A model at every corner
+==================================
+
+R2.1 also asks whether the model, which sets every trim row, holds at the
+slow and fast corners, where the specification's agreement row does not
+look. The model of the front end is now Verilog-A, fitted at each corner to
+the block runs of that corner, and the agreement bench compares its ramp time
+at code 16 with the transistors' at -40, 27 and 125 °C. Its figure,
+model_error_k, is held at 0.3 K at tt by the locked row model_agreement and
+at every corner by the row model_agreement_corners of the project's own. The
+bench costs about 2 to 2.6 CPU-minutes a corner.
+
+The worst differences below come from ``signoff sim`` runs of the agreement
+bench at commit 2cc1e49, with the PTAT core extracted and the other blocks
+from their schematics.
+
+=========  ===============  ==================
+Corner     model_error_k    Worst at
+=========  ===============  ==================
+tt         0.052 K          125 °C (1.75 ns)
+ss_cold    0.083 K          125 °C (3.39 ns)
+ff_hot     0.045 K          125 °C (1.22 ns)
+=========  ===============  ==================

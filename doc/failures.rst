@@ -290,3 +290,38 @@ ripple injected into na and nb (the cascodes' drain junctions in the VDDA
 well are one path) or the loop recompensated for caps there. None of the
 attempts was kept. The ripple_shift row is met at every corner; the factor
 of two stands in signoff/pending (ripple_margin).
+
+11. Model parameters dropped by ngspice
+=======================================
+
+The first model card carried quartic terms of I_ramp and VBE and a quintic
+swing term that the compiled model did not declare. ngspice printed
+"unrecognized parameter ... ignored" and ran on with those terms at zero, and
+the model's ramp at code 16 came out 130 ns short of the conversion equation
+at 25 °C (358 ns at -40 °C). The model now declares every coefficient that
+the fit writes, and the bench fails when a model run's log holds that
+warning.
+
+12. Ramp capacitance over temperature
+=====================================
+
+With the ramp node's capacitance over its swing taken at the corner
+temperature alone, the model's trip at code 16 was 34.8 ns late at -40 °C
+and 25.6 ns early at 125 °C against the transistors at tt, -0.37 and 0.75 K
+(agreement bench). AC runs of the held ramp at code 16 at -40, 27 and
+125 °C, in a copy of the block deck at tt run by hand, placed the cause. At 0.3 V the node holds 8.262, 8.265 and 8.310 pF,
+and the bump of about 40 fF from the comparator's input follows VBE, near
+0.75 V cold and near 0.4 V hot. The block deck now takes the swing at each of
+the five comparator temperatures, and the model holds its excess as a
+quintic in the ramp voltage whose coefficients are parabolas in temperature.
+The differences fell to -1.3, 1.9 and 1.8 ns, 0.014, 0.034 and 0.052 K in
+size.
+
+13. Trim fault stopped the model bench
+======================================
+
+With the planted trim fault (bit 4's switches driven from the inverted
+level), code 0 holds more capacitance than code 31, and the comparator fit,
+which took code 0's slope as the steeper one, stopped the model bench with an
+error. signoff counts a crash as no catch. The fit now orders the two slopes
+itself, so the faulty array reaches the trim and shows as trim_error.

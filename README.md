@@ -50,8 +50,8 @@ PTAT core is its extracted netlist there (capacitance only); vbe_ref,
 ramp_gen and the comparator are transistors from their schematics; the
 sequencer runs in Icarus through d_cosim, or as kit cells at transistor level
 for the current. The View column says which: extracted means a whole-circuit
-run with the core extracted, model means the model bench's equations fed by
-such runs. The last line of that run was SIGNOFF OPEN: every row that failed
+run with the core extracted, model means the model bench fed by such runs
+(the Python equations in that run, the Verilog-A model of section 6 since). The last line of that run was SIGNOFF OPEN: every row that failed
 stands in `signoff/pending`, where the rows of the agreement, the logic bench
 and the flow wait for their parts.
 
@@ -94,8 +94,8 @@ buffers. Both stand in `signoff/pending`.
 ## 3. Tools
 
 The project needs the tools of the `chip` machine on the PATH: ngspice 45 with
-d_cosim, xschem, Icarus Verilog, Yosys with read_slang, Magic, KLayout with its
-Python module (found through `$PYTHON_EXE`), the IHP SG13G2 kit under
+d_cosim, OpenVAF, xschem, Icarus Verilog, Yosys with read_slang, Magic,
+KLayout with its Python module (found through `$PYTHON_EXE`), the IHP SG13G2 kit under
 `$PDK_ROOT`, Python 3.11 with numpy, scipy, pytest and matplotlib, and
 `signoff`, the project's sign-off command (`signoff help`). Only a last line of
 SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every
@@ -107,7 +107,7 @@ Two commands do all the set-up.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the leaves, draws the PTAT core, compiles the sequencer for Icarus, maps it onto sg13g2_stdcell, and runs one conversion at typical, printing the count and the reading |
+| `make` | netlists the leaves, draws the PTAT core, compiles the Verilog-A model of the front end, compiles the sequencer for Icarus, maps it onto sg13g2_stdcell, and runs one conversion at typical, printing the count and the reading |
 | `make test` | runs pytest, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
 `make layout-png` redraws the committed picture of the core. `make crossings`
@@ -141,6 +141,12 @@ missed: the current bench alone runs for 57 minutes on one thread.
 | faults of the macro | startup and trim_error at 3 corners each | about 3.5 (63 s wall) |
 | ptat_core configuration | DRC, LVS, extraction, core_loop at 3 corners | 0.5 |
 
+The model bench since takes its counts from the Verilog-A model, and its
+block deck takes the ramp's swing at five temperatures more. In `signoff sim`
+runs at 581d316 one model run cost 72 to 92 CPU-seconds of ngspice, and the
+19 runs 26.5 CPU-minutes. The agreement bench cost 2.0, 2.6 and 2.4
+CPU-minutes at tt, ss_cold and ff_hot (`signoff sim` at 2cc1e49).
+
 The current bench simulates 14 µs of the whole circuit with the sequencer as
 about 4500 equations of kit cells at transistor level, at reltol 1e-3. Its
 start from the operating point needs a node shunt (WURL-RAMP design
@@ -151,6 +157,36 @@ because the runs shared the cores with each other and with other simulations
 on the machine, so a run's wall-clock time overstates its CPU time.
 
 ## 6. Conversion model
+
+The conversion is modelled in Verilog-A (`model/wurl_ramp_afe.va`), compiled
+by OpenVAF into `build/model/wurl_ramp_afe.osdi` (`make model`, part of
+`make views`) and loaded into every simulation through `[spice] osdi`. The
+model has the analog pins of wurl_ramp_afe (VDDA, VDDD, VSS, rst, trim0 to
+trim4, cmp) and two inner nodes, the ramp and the comparator's lag. It has no
+events: every pin is read as a smooth logic level against VDDD, and the
+comparator is continuous in time.
+
+The model's equations are listed below, with T = T_circuit + dtemp and
+dT = T - 300.15 K. The instance parameter dtemp lets one run hold a whole
+temperature sweep.
+
+| Part | Equation |
+|---|---|
+| Ramp current | I_ramp = Σ iramp_k dT^k, k = 0 to 4, from VDDA into the ramp |
+| Ramp charge | Q = C(code) V + ∫ from 0 to V of Σ swing_pq v^p dT^q dv, p = 0 to 5, q = 0 to 2 |
+| Trim | C(code) = cap0 + Σ cap_bit_k b_k, b_k = (1 + tanh((V(trim_k) - VDDD/2) / 50 mV)) / 2 |
+| Reset | conductance s(rst) / ron from the ramp to VSS, s() as for a trim bit, ron = 1 Ω |
+| Threshold | V_th = Σ vbe_k dT^k + offset(T), k = 0 to 4 |
+| Comparator | u = (1 + tanh((V_ramp - V_th) / width(T))) / 2, then tau(T) dy/dt = u - y |
+| Output | V(cmp) = y · VDDD through 100 Ω |
+
+offset, width and tau are parabolas in dT. The swing terms give the ramp
+node's capacitance over its swing less its value at 0.3 V and the corner
+temperature, which C(code) holds. The comparator's input capacitance rises
+by about 40 fF as the ramp nears VBE, and that bump moves down the swing as
+VBE falls with temperature (WURL-RAMP design failures, section 12).
+
+### 6.1 Block figures and the fit
 
 The model bench (`wurl_ramp/model_bench.py`) runs one ngspice deck,
 `benches/model_blocks.sp`, on the whole front end with its kit-cell drivers
@@ -163,23 +199,31 @@ resistor, and the figures below are taken from the blocks in place.
 | I_ramp(T) | ramp_gen's own current into the ramp held at 0.3 V, -40 to 125 °C in 5 K steps | `.dc temp` |
 | VBE(T) | vbe_ref's own diode, same sweep | `.dc temp` |
 | C(code) | ramp node at 0.3 V, all 32 codes, corner temperature | AC at 100 kHz |
-| C over the swing | code 16, ramp at 0 to 0.9 V in 0.1 V steps | AC at 100 kHz |
+| C over the swing | code 16, ramp at 0 to 0.9 V in 0.1 V steps, at the corner temperature and at -40, 0, 40, 85, 125 °C | AC at 100 kHz |
 | V_offset(T) | ramp level at the output's crossing of VDDD/2 less VBE, input swept at 0.5 mV/µs | transient at -40, 0, 40, 85, 125 °C |
 | t_delay(T) | from the ramp crossing that level to the output, with the slopes of codes 0 and 31 | transient of 0.6 µs, same temperatures |
 | OTA offset | V(nb) - V(na) of the core at the operating point | `.op` |
 
-The conversion time from the release edge is
+`wurl_ramp/afe_model.py` fits the coefficients by least squares: I_ramp and
+VBE as quartics in dT, C(code) as cap0 plus one weight a bit, the swing as a
+quintic in V with parabolic coefficients in dT, and the offset as a parabola.
+A tanh of width w followed by a lag tau reaches half swing
+tau · g(w / (s tau)) after a ramp of slope s crosses the threshold, where
+g rises from ln 2 for a step towards 1. At each comparator temperature, tau
+and w are solved from the delays at the slopes of codes 0 and 31, and then
+fitted as parabolas. In this form the slower slope can lengthen the delay by
+about 9 % at most, and the transistors show 12 % at tt (28.2 against
+31.6 ns at -40 °C), so the two delays are met in the least-squares sense,
+within about 0.4 ns.
 
-    t = C(code) · (VBE + V_offset) / I_ramp + t_delay
+### 6.2 Counts and trim
 
-and the count is floor(t · 64 MHz) + 2, the two being the synchroniser. C(code)
-includes the mean excess of the ramp node's capacitance over its swing from
-0 V to the trip, taken at code 16 (24 fF at tt, 25 °C). Without it C(0)/C(16)
-and C(31)/C(16) are 0.68355 and 1.29666 against 0.6852 and 1.2951 from the
-code_linearity transient at tt. With the excess over that bench's own window
-of 0.05 to 0.25 V (43 fF), the model gives 0.68520 and 1.29513. The offset
-and delays are fitted with a parabola in temperature, and the delay is
-interpolated in C between codes 0 and 31.
+The bench then runs the model alone in ngspice, in one run on one thread:
+an instance for every code at every temperature from -40 to 125 °C in 5 K
+steps (1088 instances) and one at code 16 and 27 °C, all released by one
+0.2 ns edge on rst. A count is the whole 64 MHz cycles from rst crossing
+VDDD/2 to cmp crossing VDDD/2, plus the two cycles of the synchroniser. The
+run takes about 12 s.
 
 The trim follows the architecture, section 5 (Trim and reading). At 25 °C it
 fits the model's count against the code over every code, keeps the code whose
@@ -191,10 +235,38 @@ the design constants in `wurl_ramp/trim.py` (code 16 and a, b from the model
 bench at tt without mismatch) and gives the signed error of largest size over
 the same range.
 
-In the CI run of section 2, at tt and 27 °C, the model's ramp time at code 16
-is 10.665 µs against 10.650 µs (ramp_us) from the conversion bench, 0.27 K at
-the 57 ns/K of the ripple bench's slope at tt, within the 0.3 K asked. The
-model leaves out the reset pedestal (0.49 mV at tt in the same run, which
-starts the transistor ramp about 8 ns early), the MIM temperature coefficient
-(3.6 ppm/K) and any ramp leakage above the 0.3 V hold level. A constant
-pedestal shifts the threshold like an offset and trims out.
+The conversion equation of `wurl_ramp/model.py`,
+
+    t = C(code) · (VBE + V_offset) / I_ramp + t_delay
+
+with C(code) averaged over the swing at the run's temperature and the delay
+interpolated in C between codes 0 and 31, is kept as the model's reference.
+pytest runs the Verilog-A model in ngspice on a hand-made parameter set and
+holds its ramp times within 1 ns of the equation at codes 0, 16 and 31 and
+-40, 25 and 125 °C.
+
+### 6.3 Agreement with the transistors
+
+The agreement bench (`wurl_ramp/agreement.py`) runs the block deck and the
+front end at code 16 through the same harness (`benches/agreement.sp`), one
+transistor run at each of -40, 27 and 125 °C, at most two ngspice processes
+at once. The ramp is released by a 0.2 ns edge through the harness's rst
+driver. It fits the model, runs it at those temperatures and 4 K beside them,
+and converts each difference of ramp time into K with the model's own dt/dT
+there. model_error_k is the worst of the three. The locked row
+model_agreement holds it at tt, and the row model_agreement_corners of the
+project's own at every corner.
+
+The table below gives the differences (model less transistors) from
+`signoff sim` runs of the agreement bench at commit 2cc1e49, core extracted.
+
+| Corner | -40 °C | 27 °C | 125 °C | model_error_k |
+|---|---|---|---|---|
+| tt | -1.31 ns, 0.014 K | 1.93 ns, -0.034 K | 1.75 ns, -0.052 K | 0.052 K |
+| ss_cold | 6.05 ns, -0.053 K | 5.44 ns, -0.079 K | 3.39 ns, -0.083 K | 0.083 K |
+| ff_hot | -1.49 ns, 0.020 K | 1.90 ns, -0.041 K | 1.22 ns, -0.045 K | 0.045 K |
+
+The model leaves out the reset pedestal, the MIM temperature coefficient
+(3.6 ppm/K) and any ramp leakage above the 0.3 V hold level, and it takes
+C(code) at the corner temperature, with the swing taken at code 16 for every
+code. A constant pedestal shifts the threshold like an offset and trims out.
