@@ -127,6 +127,12 @@ def main():
     print(f"cap_ratio_31 = {afe_model.code_cap(parameters, 31) / afe_model.code_cap(parameters, CHECK_CODE):.5f}")
     for name, scale, unit in (("tau", 1e9, "ns"), ("width", 1e3, "mv")):
         print(f"comparator_{name}_{unit} = {afe_model.comparator_law(parameters, name, corner['SIGNOFF_TEMP']) * scale:.4f}")
+    # reading error and count at every temperature, for the datasheet's curves
+    for temp_c, error in zip(READING_TEMPS_C, errors):
+        label = f"m{-temp_c}" if temp_c < 0 else f"{temp_c}"
+        print(f"error_k_{label} = {error:.4f}")
+        print(f"count_{label} = {count_at(fitted.code, temp_c)}")
+
     print(f"trim_error_k = {max(abs(error) for error in errors):.4f}")
     print(f"untrimmed_k = {worst(untrimmed):.4f}")
     print(f"ota_offset_mv = {ota_offset_mv:.5f}")
