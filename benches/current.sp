@@ -60,9 +60,12 @@ xw_done done 0 cparasitic c=5f
 set num_threads=1
 save v(vddd) v(done) v(start) i(va) i(vd)
 
-* done rails at VDDD, so the run can end once it passes 1.0 V
+* done rails at VDDD, so the run can end once it passes 1.0 V. With the
+* default maximum step the run stopped at 1.02 us on "timestep too small"
+* at an HBT of the core, after a change of the synthesised netlist; a 2 ns
+* maximum step runs through at the same speed.
 stop when v(done) > 1.0
-tran 10n 24u
+tran 10n 24u 0 2n
 
 * ----------------------------------------------------------------------------
 * Average over the conversion

@@ -138,9 +138,32 @@ keeps every voltage within the 3.6 V supply and takes the model's table
 (3.0 V on terminals, 1.6 V on junctions) as stricter than the kit's own 3.3 V
 cells. The conversion run also flags lv devices, among them the comparator's
 output inverter (MPO, MNO) with Vgd up to 3.58 V against 1.6 V, and the kit
-cells at the sequencer's pins. Whether these values are converged points or
-Newton iterates was not checked against the waveforms, so the case is listed
-in ``signoff/pending``.
+cells at the sequencer's pins. Each lv device was flagged 2 to 39 times
+only, which points at Newton iterates of the operating point.
+
+To tell converged points from iterates, the conversion bench ran once more at
+ff_hot (commit 65e19e6, ``signoff sim`` of the ``conversion_wave`` deck of
+``make curves``, copied by hand to write the lv nodes instead of the
+waveforms), and the nodes of every lv device flagged in the front end were
+read at all 33 708 accepted points, the operating point included. The
+extremes are listed below, against VDDD = 1.32 V.
+
+=====================================  =========  =========
+Node                                   Least      Greatest
+=====================================  =========  =========
+comparator y (MPB, MPO, MNO gates)     -0.005 V   1.320 V
+comparator p (MPA, MPB)                0.640 V    1.318 V
+cmp (MPO, MNO drains, pin cell input)  -0.001 V   1.320 V
+ramp_gen rst_b                         -0.037 V   1.368 V
+rst (ramp_gen inverter input)          -0.022 V   1.340 V
+ramp_gen trim0_b to trim4_b            0 V        1.320 V
+trim0 to trim4 (pin cell outputs)      0 V        1.320 V
+=====================================  =========  =========
+
+No pair of these nodes is more than 1.41 V apart at any accepted point, so
+the lv flags of the SOA run are Newton iterates and the lv devices stay
+within the model's 1.6 V. The internal nodes of the kit cells at the pins
+were not written out; their supplies and pins are the VDDD nets above.
 
 6. Not run
 ==========

@@ -76,7 +76,7 @@ and what covers it now. A bench or row named here is in
        wells at their tails. The 1.6 V junction limit cannot hold for a
        PMOS with its well at VDDA, which the kit's own 3.3 V cells also
        break, so it is listed as a kit inconsistency.
-     - not run yet: SWSOA = 1 runs at ff_hot outside CI
+     - SWSOA = 1 runs at ff_hot outside CI (WURL-RAMP crossings, section 5)
    * - DR8
      - "Within 1 % of final" passes a core that never starts and one whose
        start-up never lets go.
@@ -91,8 +91,10 @@ and what covers it now. A bench or row named here is in
      - serious
      - rst_n must stay low until VDDA has been in range for 5 us; a 128-cycle
        hold; 1.0 to 1.5 pF on vbe.
-     - conversion bench releases rst_n 6 us after VDDA; supply-order runs
-       outside CI not run yet
+     - conversion bench releases rst_n 6 us after VDDA; start-up with a
+       100 us VDDA ramp and with VDDD 100 us late, outside CI (WURL-RAMP
+       crossings); starts every 2 us through the whole circuit during the
+       ramp not run
    * - DR10
      - A start during the hold was dropped, and rst_n release was not
        synchronised.
@@ -273,3 +275,67 @@ tt         0.052 K          125 °C (1.75 ns)
 ss_cold    0.083 K          125 °C (3.39 ns)
 ff_hot     0.045 K          125 °C (1.22 ns)
 =========  ===============  ==================
+
+5. Status output, logic bench and flow
+======================================
+
+The sequencer's own verification and its layout raised the cases below.
+Each was run in the logic bench or the flow before it was written here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R5.1
+     - A comparator already high when the count starts ended the conversion
+       with count 0, done high and overflow low, which reads as about
+       500 C with no flag.
+     - serious
+     - The status output early_trip samples the synchronised comparator on
+       the release edge and is cleared by the next start. A comparator that
+       rises within the last two reset cycles still gives count 0 or 1
+       without it, so a count below 2 is never a reading (design failures,
+       section 12).
+     - logic_mismatches row, logic bench: comparator held high, and rising
+       0.5 to 3.5 cycles ahead of the release
+   * - R5.2
+     - A start pulse that ends within two edges of rst_n rising is lost,
+       because the start synchroniser leaves reset with the sequencer.
+     - minor
+     - Kept, and stated in the datasheet, section 4; a start held across the
+       release runs (design failures, section 13).
+     - logic_mismatches row, logic bench
+   * - R5.3
+     - The trim code reaches ramp_gen straight from its pins, so a code that
+       changes during a conversion moves C in the middle of the ramp.
+     - minor
+     - Not registered. A host sets the code between conversions, while it
+       sweeps the codes at the first insertion and once after it, so the
+       code must be static from start to done (datasheet, section 2).
+     - datasheet, section 2
+   * - R5.4
+     - A slip that took overflow from the saturated count instead of the
+       comparator passes every conversion but one tripping on count 2047.
+     - serious
+     - The logic bench trips on counts 2046 and 2047 and one count later.
+       The slip is planted as the fault overflow_from_count.
+     - logic_mismatches row; the planted logic fault
+   * - R5.5
+     - The flow's floorplan moved the core onto the site grid and left it
+       below the 100 um that the power ring needs.
+     - minor
+     - The core's corners are given on the grid (design failures,
+       section 14).
+     - flow bench, route_violations
+   * - R5.6
+     - The flow's own LVS target fails as installed, so the routed
+       sequencer has no LVS.
+     - minor
+     - Not run. The models configuration does not read the sequencer's
+       layout, so the check is listed in the datasheet's caveats.
+     - none

@@ -292,8 +292,7 @@ attempts was kept. The ripple_shift row is met at every corner; the factor
 of two stands in signoff/pending (ripple_margin).
 
 11. Logic testbench clock ran slow
-===========================
-
+==================================
 
 The first logic testbench ran at 1 ps precision, so its half period of
 7.8125 ns became 7.813 ns and the clock ran at 15.626 ns. After 300 to 500
@@ -311,9 +310,10 @@ of 0, and failed on a comparator that rose 1.5 cycles ahead of the release:
 the count stopped at 0 with no flag. A comparator that rises one to two
 cycles ahead of the release gives count 0, and one within the last cycle
 gives count 1, both without the flag. The flag stays as specified, the check
-expects it only for a comparator two or more cycles ahead, and WURL-RAMP,
-section 1, states the window. No ramp at any corner or code trips within 100
-counts of the release, so a count below 2 is never a reading.
+expects it only for a comparator two or more cycles ahead, and the
+WURL-RAMP datasheet, section 4, states the window. No ramp at any corner or
+code trips within 100 counts of the release, so a count below 2 is never a
+reading.
 
 13. Start lost while the reset synchroniser releases
 ====================================================
@@ -323,8 +323,9 @@ conversion. The start synchroniser is reset by the synchronised reset, so it
 first samples on that edge and the sequencer can see a start edge no sooner
 than the third. A pulse that ends within two edges of rst_n rising is lost,
 as one during reset is, while a start held high across the release runs. The
-sequencer keeps this behaviour. WURL-RAMP, section 1, states it, and the
-logic bench checks both the lost pulse and a start seen on the third edge.
+sequencer keeps this behaviour. The WURL-RAMP datasheet, section 4, states
+it, and the logic bench checks both the lost pulse and a start seen on the
+third edge.
 
 14. Flow core below 100 um
 ==========================
@@ -334,7 +335,7 @@ A core of 20 to 120 um on each side came out of the floorplan 99.84 by
 (0.48 by 3.78 um) at (20.16, 22.68) and kept only whole rows and sites. The
 core's corners are now given on that grid, and the core is 100.32 by
 102.06 um with 20.16 and 22.68 um between core and die.
-=======
+
 15. Model parameters dropped by ngspice
 =======================================
 
@@ -369,3 +370,14 @@ level), code 0 holds more capacitance than code 31, and the comparator fit,
 which took code 0's slope as the steeper one, stopped the model bench with an
 error. signoff counts a crash as no catch. The fit now orders the two slopes
 itself, so the faulty array reaches the trim and shows as trim_error.
+
+18. Current bench stopped after the sequencer changed
+=====================================================
+
+Once the sequencer gained the early_trip flop, the current bench stopped at
+1.02 us with "timestep too small" at one of Q2's units in the extracted core
+(CI run of 65e19e6), where the run of 8144d5c had passed. Only the
+synthesised netlist had changed, so the step sequence, not the circuit, set
+it. Runs to 1.6 us passed with a 2 ns maximum step, with a node shunt of
+1e10 ohm and with tighter abstol and vntol, each at the same speed. The
+bench now takes a 2 ns maximum step, which leaves the figure unbiased.

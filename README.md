@@ -32,37 +32,11 @@ the generator beside them (`gen_ptat_core.py`, `gen_ramp_gen.py`,
 hand-written. `spice/wurl_ramp_afe.spice` joins the leaves with estimated wire
 loads, and `rtl/wurl_ramp_seq.sv` is the sequencer.
 
-The macro's pins are listed below. Logic pins are at VDDD levels, and the
-trim pins drive ramp_gen's switches directly, with no register between.
-
-| Pin | Direction | Function |
-|---|---|---|
-| VDDA | supply | analog supply, 3.0 to 3.6 V |
-| VDDD | supply | sequencer and comparator output stage, 1.2 V ± 10 % |
-| VSS | ground | one ground for the analog and the chip's logic |
-| clk | input | 64 MHz count clock |
-| rst_n | input | asynchronous reset, active low, held low until VDDA has been within 3.0 to 3.6 V for 5 µs |
-| start | input | conversion request, rising edge |
-| trim[4:0] | input | ramp capacitor code, static during a conversion |
-| count[10:0] | output | cycles from ramp release to comparator trip |
-| done | output | count valid, held until the next start |
-| busy | output | high while rst_n is low, through the 128-cycle hold, and during a conversion |
-| overflow | output | no trip within 2047 cycles, count saturated |
-| early_trip | output | comparator already high in the last cycle of the ramp reset |
-
-rst_n is released through two synchronising flops, and the 128-cycle hold
-counts from the second edge. A start edge is seen three clock edges after it
-arrives, so a start pulse that ends within two edges of rst_n rising is
-lost, as one during reset is. A start in the hold is kept and runs at its
-end. The ramp is then held in reset for 64 cycles before ramp_rst falls.
-early_trip takes the synchronised comparator on that release edge, which is
-the comparator as it stood two cycles earlier, and is cleared at the next
-start like overflow. With the comparator still high, a flagged conversion
-ends with count 0, done high and overflow low. A comparator that rises
-within the last two cycles of the reset gives count 0 or 1 without the flag,
-and no ramp at any corner trips that early, so a host can also treat any
-count below 2 as invalid. In every subcircuit of the sequencer and of the
-macro, early_trip follows overflow.
+The pins, the operating conditions, the sequencer's timing with its status
+outputs (overflow and early_trip), the trim procedure and every figure with
+its limit are given in the WURL-RAMP datasheet, which is kept in `doc/`
+with its curves. In every subcircuit of the sequencer and of the macro,
+early_trip follows overflow.
 
 The PTAT core is the one block that is drawn. `layout/ptat_core.tcl` places and
 wires it in Magic from a table of device sizes, and `make layout` writes its GDS
