@@ -165,7 +165,29 @@ the lv flags of the SOA run are Newton iterates and the lv devices stay
 within the model's 1.6 V. The internal nodes of the kit cells at the pins
 were not written out; their supplies and pins are the VDDD nets above.
 
-6. Not run
+6. Reset pedestal against VDDD
+==============================
+
+Design review DR5 asks that the ramp's pedestal at the release stay below
+0.1 mV at ss_cold and move by less than 0.05 mV when VDDD drops by 0.2 V.
+The conversion bench ran at ss_cold with VDDD at 1.08 V and at 0.88 V
+(commit 2a58396, ``signoff sim`` of the conversion bench with
+``--at vddd=1.08,0.88``, core extracted). Its figures are listed below.
+
+==========  ============  =======  ==========
+VDDD        pedestal_mv   Count    Ramp time
+==========  ============  =======  ==========
+1.08 V      0.412 mV      1215     18.9629 us
+0.88 V      0.660 mV      1215     18.9536 us
+==========  ============  =======  ==========
+
+Neither target is met. The pedestal is 0.41 mV at the corner's own VDDD and
+moves by 0.25 mV for the 0.2 V drop, which starts the ramp 9.3 ns early,
+0.08 K at the corner's 0.1136 us/K. A constant pedestal trims out, and the
+ripple_shift row, which holds VDDD droop with VSS bounce at 50 MHz, is met
+at 0.148 K. The miss is listed in ``signoff/pending`` (pedestal_vddd).
+
+7. Not run
 ==========
 
 The cases below belong to the plan's checks outside CI and were not run.
@@ -174,6 +196,4 @@ The cases below belong to the plan's checks outside CI and were not run.
   100 us VDDA ramp (design review DR9). The startup bench above covers the
   core and the ramp node, not the sequencer.
 - A 100-sample run of the model bench (design review DR3). CI runs 16.
-- A run with VDDD at 1.08 and 0.88 V for the reset pedestal (design review
-  DR5).
 - A half-on start-up variant (design review DR8).

@@ -60,7 +60,11 @@ and what covers it now. A bench or row named here is in
      - The ramp current is steered away during reset, so the switch carries
        none at the release, and a dummy takes back its charge (WURL-RAMP
        datasheet, section 1). The conversion bench prints pedestal_mv.
-     - ripple_shift row; pedestal_mv of the conversion bench
+       At ss_cold the pedestal is 0.41 mV and moves by 0.25 mV for a
+       0.2 V drop of VDDD, so both targets are missed (WURL-RAMP crossings,
+       section 6).
+     - ripple_shift row; pedestal_mv of the conversion bench; runs at VDDD
+       1.08 and 0.88 V outside CI
    * - DR6
      - No CI time budget, and a seven-run serial trim search.
      - serious

@@ -15,6 +15,7 @@ import numpy as np  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+STYLES = {"tt": "-", "ss_cold": "--", "ff_hot": "-"}
 LINE = re.compile(r"^([A-Za-z_0-9]+) = (\S+)$")
 SIZE_IN = (5.6, 3.4)
 DPI = 110
@@ -115,7 +116,8 @@ def count_curve(corners_folder, conversion_folder, out, note):
     for corner in CORNERS:
         log = Path(corners_folder) / "spec" / "model" / corner / "command.log"
         temps, counts = temperature_series(printed(log), "count")
-        axes.plot(temps, counts, color=COLOURS[corner], linewidth=1.4, label=f"{corner}, model, trimmed code")
+        axes.plot(temps, counts, STYLES[corner], color=COLOURS[corner], linewidth=1.4,
+                  label=f"{corner}, model, trimmed code")
     points = []
     for log in sorted(Path(conversion_folder).glob("spec/conversion/tt_temp_*/run.log")):
         temp = float(log.parent.name.removeprefix("tt_temp_"))

@@ -50,53 +50,60 @@ bounding box of the GDS that `make layout` wrote at commit 8144d5c.
 
 ## 2. Results
 
-Every figure below comes from the CI run of 2026-12-24 on a clean clone of
-commit 8144d5c (`.ci/run`, then `signoff run signoff/wurl_ramp.toml`). The
-PTAT core is its extracted netlist there (capacitance only); vbe_ref,
+Every figure below comes from the CI run of 2026-12-25 on a clean clone of
+commit 2a58396 (`.ci/run`, which calls `signoff run` on both configurations).
+The PTAT core is its extracted netlist there (capacitance only); vbe_ref,
 ramp_gen and the comparator are transistors from their schematics; the
 sequencer runs in Icarus through d_cosim, or as kit cells at transistor level
 for the current. The View column says which: extracted means a whole-circuit
-run with the core extracted, model means the model bench fed by such runs
-(the Python equations in that run, the Verilog-A model of section 6 since).
-The last line of that run was SIGNOFF OPEN: every row that failed stood in
-`signoff/pending`, where the rows of the agreement, the logic bench and the
-flow waited for their parts.
+or front-end run with the core extracted, model means the Verilog-A model
+fitted to block runs of the same corner and sample, logic means the RTL in
+Icarus, and routed means the sequencer after the OpenROAD flow. The WURL-RAMP
+datasheet gives the same figures with the conditions behind them. The last
+line of that run was SIGNOFF PASS for both configurations.
 
 | Row | Limit | Figure | Corner | Bench | View |
 |---|---|---|---|---|---|
 | conversion_tt, count against trip | ≤ 1 LSB | 0 LSB (counts 1003, 683, 407) | tt at -40, 27, 125 °C | conversion | extracted |
 | conversion, count against trip | ≤ 1 LSB | 0 LSB (counts 683, 1215, 329 at code 16) | tt, ss_cold, ff_hot | conversion | extracted |
-| conversion_time_cold, first-insertion code | ≤ 20 µs | 16.66 µs (code 7, count 999) | ss_cold | cold_conversion | extracted |
-| supply_current, over a conversion | ≤ 60 µA | 51.00 µA (VDDA 11.91, VDDD 39.09) | tt | current | extracted |
+| conversion_time_cold, first-insertion code | ≤ 20 µs | 16.66 µs (code 7) | ss_cold | cold_conversion | extracted |
+| supply_current, over a conversion | ≤ 60 µA | 51.08 µA (VDDA 11.91, VDDD 39.17) | tt | current | extracted |
 | supply_shift, 3.0 to 3.6 V | ≤ 0.3 K | 0.0017, 0.0018, 0.0015 K | tt, ss_cold, ff_hot | supply | extracted |
 | ripple_shift, worst of two phases | ≤ 0.2 K | 0.079, 0.148, 0.012 K | tt, ss_cold, ff_hot | ripple | extracted |
 | startup | ≤ 5 µs | 2.33, 3.03, 2.34 µs | tt, ss_cold, ff_hot | startup | extracted |
-| ota_phase_margin | ≥ 55° | 65.2, 65.6, 65.4° (unity gain 194, 186, 191 kHz) | tt, ss_cold, ff_hot | loop | extracted |
+| ota_phase_margin | ≥ 55° | 65.2, 65.6, 65.4° | tt, ss_cold, ff_hot | loop | extracted |
 | noise (stretch, gates nothing) | ≤ 0.1 K | 0.092, 0.071, 0.126 K: missed at ff_hot | tt, ss_cold, ff_hot | noise | extracted |
-| trim_error, after two-point trim | ≤ 1.5 K | 0.319, 0.383, 0.461 K (codes 16, 7, 27) | tt, ss_cold, ff_hot | model | model |
-| trim_error_mismatch | ≤ 1.5 K | 0.764 K, worst of 16 (0.230 to 0.764) | tt | model | model |
-| trim_error_stretch (gates nothing) | ≤ 1.0 K | 0.319, 0.383, 0.461 K | tt, ss_cold, ff_hot | model | model |
-| untrimmed_spread, 3σ (stretch) | ±5 K | -31.8 to 32.0 K: missed | tt | model | model |
-| ota_offset, σ (stretch) | ≤ 0.4 mV | 0.313 mV | tt | model | model |
+| trim_error, after two-point trim | ≤ 1.5 K | 0.493, 0.422, 0.390 K (codes 16, 7, 27) | tt, ss_cold, ff_hot | model | model |
+| trim_error_mismatch | ≤ 1.5 K | 0.773 K, worst of 16 (0.268 to 0.773) | tt | model | model |
+| trim_error_stretch (gates nothing) | ≤ 1.0 K | 0.493, 0.422, 0.390 K | tt, ss_cold, ff_hot | model | model |
+| untrimmed_spread, 3σ (stretch) | ±5 K | -32.2 to 32.5 K: missed | tt | model | model |
+| ota_offset, σ (stretch) | ≤ 0.4 mV | 0.313 mV | tt | model | extracted |
+| model_agreement | ≤ 0.3 K | 0.052 K | tt at -40, 27, 125 °C | agreement | model, extracted |
+| model_agreement_corners (own row) | ≤ 0.3 K | 0.052, 0.083, 0.045 K | tt, ss_cold, ff_hot | agreement | model, extracted |
 | comparator_delay (own row) | ≤ 40 ns | 32.9, 33.5, 32.9 ns | tt, ss_cold, ff_hot | comparator_delay | extracted |
 | comparator_delay_spread (own row) | ≤ 20 ns | 3.1, 3.5, 3.4 ns | tt, ss_cold, ff_hot | comparator_delay | extracted |
 | code_linearity (own row) | ≤ 0.05 % | 0.0002, 0.0001, 0.0028 % | tt, ss_cold, ff_hot | code_linearity | extracted |
+| logic_mismatches | 0 | 0 (223 666 checks, 68 conversions) | none | logic | logic |
+| logic_reset_unknowns | 0 | 0 (9698 checks) | none | logic | logic |
+| flow_setup_slack | ≥ 0 ns | 10.851 ns (slow), 11.773 ns (fast) | slow, fast | flow | routed |
+| flow_hold_slack | ≥ 0 ns | 0.387 ns (slow), 0.097 ns (fast) | slow, fast | flow | routed |
+| flow_violations | 0 | 0 | none | flow | routed |
 
 The drawn core's own configuration, `signoff/ptat_core.toml`, ended SIGNOFF
-PASS in the same run: DRC clean, LVS 67 devices and 5 ports matched, 1028 fF
-of wiring extracted, core_phase_margin 64.9 to 65.3° over the three corners,
-and its planted fault caught by DRC as LU.b. The faults of the macro were
-caught as well: the start-up fault by startup (1000 µs, no start) and the
-trim fault by trim_error (25.1 to 50.1 K).
+PASS in the same run: DRC clean, LVS matched, core_phase_margin 64.9 to 65.3°
+over the three corners, and its planted fault caught by DRC as LU.b. The
+faults of the macro were caught as well: the start-up fault by startup (1000 µs, no start), the
+trim fault by trim_error (25.3 to 50.3 K) and the logic fault by
+logic_mismatches (9).
 
 The untrimmed spread is set by the PTAT current's spread over mismatch, and
 the two-point trim takes it out. The ripple shift at ss_cold is the largest
 figure against its limit; with eight phases instead of two it reaches
 0.171 K (WURL-RAMP crossings, section 4), and the review's factor of two on
 it is missed there (WURL-RAMP design failures, section 10). The sequencer's
-share of the supply current, 39.1 µA on VDDD against the 25 µA target of
-design review DR1, also holds the comparator's second stage and the pin
-buffers. Both stand in `signoff/pending`.
+share of the supply current, 39.2 µA on VDDD against the 25 µA
+target of design review DR1, also holds the comparator's second stage and
+the pin cells. Both stand in `signoff/pending`.
 
 ## 3. Tools
 
@@ -123,52 +130,48 @@ through the OpenROAD flow into `build/flow/`, and `make flow-png` redraws the
 committed picture of the routed block (section 7). `make crossings`
 runs the checks of the plan outside CI (crossing corners, the model's SOA
 warnings, supply ramp and order, eight ripple phases) into `build/crossings/`;
-their results are written up in WURL-RAMP crossings. `.ci/run` installs the
+their results are written up in WURL-RAMP crossings. `make curves` runs the
+model bench, the conversion at tt over temperature and one conversion with
+its waveforms written out, and redraws the datasheet's curves in `doc/` with
+`scripts/plot_curves.py`; it reads the ripple runs of `make crossings`, which
+must exist. `.ci/run` installs the
 Python packages, builds every view from source and calls `make test`. It fails
 on SIGNOFF FAIL and prints `signoff/pending` on every run.
 
 ## 5. Bench times
 
-The times below are the wall-clock times of each ngspice run in the CI run of
-2026-12-24 on 8 cores, where signoff ran several ngspice processes at once,
-each on one thread, so a run's time is close to its CPU time. The whole CI
-run took 61.5 minutes and 177.7 CPU-minutes (user time of `.ci/run`, builds,
-pytest and both configurations included), within the 200 CPU-minutes that a
-2-core landing allows. The specification's aim of 30 minutes on 8 cores is
-missed: the current bench alone runs for 57 minutes on one thread.
+The times below come from the CI run of section 2 on 8 cores, where signoff
+ran several ngspice processes at once, each on one thread. A deck's time is
+the wall-clock time of its run, taken from its run folder, and a command
+bench's is the CPU time of its ngspice runs as it prints it (cpu_s). Other
+simulations shared the machine during that run, so a run's wall-clock time
+overstates its CPU time. The whole run took 67 minutes.
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| current | 1 at tt | 57.1 |
-| ripple | 5 a corner in series (quiet, two phases, two for the slope) | 36.8 (tt 8.4, ss_cold 22.9, ff_hot 5.5) |
-| conversion | 6 (tt also at -40, 27 and 125 °C) | 35.8 (2.9 to 11.0 each) |
-| cold_conversion | 3 at once, then 1, at ss_cold | about 31 |
-| model | 19 (3 corners, 16 samples at tt) | 17.5 (0.8 to 1.1 each) |
-| supply | 4 in series a corner | 5.0 |
-| code_linearity | 7 a corner | 3.5 |
-| comparator_delay | 2 a corner | 2.1 |
+| current | 1 at tt | 56.8 |
+| ripple | 5 a corner in series (quiet, two phases, two for the slope) | 35.7 (tt 8.0, ss_cold 23.0, ff_hot 4.7) |
+| conversion | 6 (tt also at -40, 27 and 125 °C) | 35.2 (3.0 to 10.9 each) |
+| cold_conversion | 3 at once, then 1, at ss_cold | 28.9 (5.3, 7.1, 8.4 and 8.1) |
+| model | 19 (3 corners, 16 samples at tt) | 24.6 (1.2 to 1.5 each) |
+| agreement | 1 block deck and 3 transistor runs a corner | 6.4 (tt 1.8, ss_cold 2.4, ff_hot 2.1) |
+| supply | 4 in series a corner | 4.5 |
+| code_linearity | 7 a corner | 4.0 |
+| comparator_delay | 2 a corner | 2.3 |
+| flow | one OpenROAD flow, two threads | 1.3 |
 | startup, loop, noise | 1, 2 AC, 2 op and 3 noise a corner | 0.6 together |
-| faults of the macro | startup and trim_error at 3 corners each | about 3.5 (63 s wall) |
-| ptat_core configuration | DRC, LVS, extraction, core_loop at 3 corners | 0.5 |
-
-The model bench since takes its counts from the Verilog-A model, and its
-block deck takes the ramp's swing at five temperatures more. In `signoff sim`
-runs at 581d316 one model run cost 72 to 92 CPU-seconds of ngspice, and the
-19 runs 26.5 CPU-minutes. The agreement bench cost 2.0, 2.6 and 2.4
-CPU-minutes at tt, ss_cold and ff_hot (`signoff sim` at 2cc1e49).
+| logic | two Icarus testbenches | below 0.1 |
+| faults of the macro | startup and trim_error at 3 corners each, logic once | 186 s wall |
+| ptat_core configuration | DRC, LVS, extraction, core_loop at 3 corners | 0.4 |
 
 The current bench simulates 14 µs of the whole circuit with the sequencer as
-about 4500 equations of kit cells at transistor level, at reltol 1e-3. Its
-start from the operating point needs a node shunt (WURL-RAMP design
-failures, section 8). The cold conversion's time is counted from its four
-runs' folders (6, 8, 9 and 8 minutes), because the bench runs as one command.
-The table sums to about 193 minutes, above the 177.7 CPU-minutes measured,
-because the runs shared the cores with each other and with other simulations
-on the machine, so a run's wall-clock time overstates its CPU time.
-
-The logic and flow benches came after that run. In `signoff sim` runs at
-commit ca66af3 the logic bench took 2.5 s and the flow bench 1.4
-CPU-minutes (69 s wall, two threads).
+about 4500 equations of kit cells at transistor level, at reltol 1e-3 with a
+2 ns maximum step. Its start from the operating point needs a node shunt
+(WURL-RAMP design failures, sections 8 and 18). The specification's aim of
+30 minutes on 8 cores is missed, because the current bench alone runs for
+57 minutes on one thread. In the CI run of 65e19e6, where the current bench
+stopped after 7 minutes (design failures, section 18), signoff's spec checks
+took 28 minutes.
 
 ## 6. Conversion model
 
