@@ -187,7 +187,31 @@ moves by 0.25 mV for the 0.2 V drop, which starts the ramp 9.3 ns early,
 ripple_shift row, which holds VDDD droop with VSS bounce at 50 MHz, is met
 at 0.148 K. The miss is listed in ``signoff/pending`` (pedestal_vddd).
 
-7. Not run
+7. Model bench with 100 samples
+===============================
+
+Design review DR3 asks for a 100-sample run of the model bench, where CI runs
+16. It ran at tt (commit 2a58396, ``signoff sim`` of the model bench with
+``--samples 100``, core extracted, model). 98 samples gave figures, listed
+below.
+
+==================================  ==========================
+Figure                              100 samples (98 with figures)
+==================================  ==========================
+trim_error_k, worst                 0.871 K (sample 53)
+trim_error_k, best and mean         0.224 K and 0.465 K
+untrimmed_k, 3 sigma                29.4 K
+ota_offset_mv, sigma                0.376 mV
+==================================  ==========================
+
+Every sample with figures meets the 1.5 K of the trim_error_mismatch row and
+the 1.0 K of its stretch. Samples 40 and 45 gave none: the block deck's
+operating point failed there (gmin and source stepping, then the transient
+operating point, "timestep too small"), so the bench stopped. Whether those
+two draws hold a circuit fault or only a start that the deck cannot find was
+not traced, and the case is listed in ``signoff/pending`` (model_samples_op).
+
+8. Not run
 ==========
 
 The cases below belong to the plan's checks outside CI and were not run.
@@ -195,5 +219,4 @@ The cases below belong to the plan's checks outside CI and were not run.
 - A start every 2 us through the whole circuit with the sequencer during a
   100 us VDDA ramp (design review DR9). The startup bench above covers the
   core and the ramp node, not the sequencer.
-- A 100-sample run of the model bench (design review DR3). CI runs 16.
 - A half-on start-up variant (design review DR8).

@@ -489,9 +489,11 @@ Comparator delay, crossing     42.0 ns against the own row's 40 ns at ff
                                transistors with wcs passives and 3.6 V, a
                                corner outside sign-off; cause not traced
 Checks not run                 starts every 2 µs during a 100 µs VDDA ramp
-                               through the whole circuit (DR9), 100 samples
-                               of the model bench (DR3), the half-on start-up
-                               variant (DR8)
+                               through the whole circuit (DR9), the half-on
+                               start-up variant (DR8)
+100 mismatch samples           98 reach 0.871 K after trim at most; in two
+                               the model bench's block deck found no
+                               operating point, not traced
 Reset pedestal                 DR5 asks for 0.1 mV and a change of 0.05 mV
                                for a 0.2 V drop of VDDD; at ss_cold it is
                                0.41 mV and moves by 0.25 mV (0.08 K)

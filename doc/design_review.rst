@@ -45,7 +45,9 @@ and what covers it now. A bench or row named here is in
      - Source units of 225 um2 (sigma 0.3 mV), OTA pair of 450 um2, sinks
        of 504 um2. Insertion counts fitted over codes.
      - trim_error_mismatch row, model bench with 16 samples at tt, I_ramp
-       from ramp_gen's own current in each sample
+       from ramp_gen's own current in each sample; 100 samples outside CI
+       reach 0.871 K, two of them without figures (WURL-RAMP crossings,
+       section 7)
    * - DR4
      - The ripple target equalled the whole 0.2 K limit at 125 C.
      - serious
