@@ -109,9 +109,10 @@ the pin cells. Both stand in `signoff/pending`.
 
 The project needs the tools of the `chip` machine on the PATH: ngspice 45 with
 d_cosim, OpenVAF, xschem, Icarus Verilog, Yosys with read_slang, Magic,
-KLayout with its Python module (found through `$PYTHON_EXE`), the IHP SG13G2 kit under
-`$PDK_ROOT`, Python 3.11 with numpy, scipy, pytest and matplotlib, and
-`signoff`, the project's sign-off command (`signoff help`). Only a last line of
+OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout with its Python
+module (found through `$PYTHON_EXE`), the IHP SG13G2 kit under `$PDK_ROOT`,
+Python 3.11 with numpy, scipy, pytest and matplotlib, and `signoff`, the
+project's sign-off command (`signoff help`). Only a last line of
 SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every
 failing item stands in `signoff/pending`.
 
@@ -145,7 +146,11 @@ ran several ngspice processes at once, each on one thread. A deck's time is
 the wall-clock time of its run, taken from its run folder, and a command
 bench's is the CPU time of its ngspice runs as it prints it (cpu_s). Other
 simulations shared the machine during that run, so a run's wall-clock time
-overstates its CPU time. The whole run took 67 minutes.
+overstates its CPU time. The whole run took 67 minutes. A second CI run on a
+clean clone of commit 30ef73d, which adds only documents and curves, gave the
+same figures and took 59.2 minutes and 175.5 CPU-minutes (user and system
+time of `.ci/run`, builds, pytest and both configurations included), within
+the 200 CPU-minutes that a 2-core landing allows.
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
