@@ -16,6 +16,24 @@ SIZES = dict(
 )
 OUTPUT = sys.argv[1]
 
+# Estimated wire loads, from a 60 x 50 um floorplan: pair and tail on top,
+# the NMOS load rows below them, the VDDD stage at the bottom edge. 0.15 fF
+# per um is minimum Metal1 or Metal2 with its area and fringe caps from the
+# kit's extraction rules, plus half again for neighbouring lines.
+FF_PER_UM = 0.15
+WIRES = (
+    ("t1",   6,  "source unit to its cascode"),
+    ("t2",   6,  "source unit to its cascode"),
+    ("t3",   6,  "source unit to its cascode"),
+    ("tail", 40, "three cascodes across the pair, both wells"),
+    ("a",    35, "pair drain down the load row, cross gate of b"),
+    ("b",    35, "pair drain down the load row, cross gate of a"),
+    ("pc",   10, "mirror drains to the cascode"),
+    ("yc",   10, "mirror drains to the cascode"),
+    ("p",    20, "cascode drain up to both lv gates"),
+    ("y",    20, "cascode drain, lv load, output inverter gates"),
+)
+
 S = SIZES
 
 PINS = {
@@ -108,6 +126,19 @@ for grp in groups:
                          f"{{name=l{label} lab={net}}}")
     rows = (len(grp["devices"]) + 9) // 10
     y += 160 * rows + 200
+
+# wire loads
+lines.append(f"T {{Wire loads\n{'-' * 40}}} 100 {y - 90} 0 0 0.35 0.35 {{}}")
+lines.append(f"T {{length x {FF_PER_UM} fF/um in the floorplan of gen_comparator.py}} 1300 {y - 90} 0 0 0.25 0.25 {{}}")
+for n, (net, length, route) in enumerate(WIRES):
+    x = 200 + 220 * (n % 10)
+    yy = y + 60 + 160 * (n // 10)
+    farad = f"{length * FF_PER_UM:.2g}f"
+    lines.append(f"C {{sg13g2_pr/cap_cpara.sym}} {x} {yy} 0 0 {{name=CW_{net} model=cparasitic C={farad} spiceprefix=X}}")
+    for dy, lab in ((-30, net), (30, "VSS")):
+        label += 1
+        lines.append(f"C {{lab_pin.sym}} {x} {yy + dy} 0 0 {{name=l{label} lab={lab}}}")
+    lines.append(f"T {{{length} um, {route}}} {x + 20} {yy + 40} 0 0 0.15 0.15 {{}}")
 
 with open(OUTPUT, "w") as sheet:
     sheet.write("\n".join(lines) + "\n")

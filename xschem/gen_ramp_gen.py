@@ -23,6 +23,14 @@ INV_P    = dict(w="1u",   l="0.13u")
 C0_SIDE  = "30.5e-6"                   # 4 x 1.40 pF
 CU_SIDE  = "10.4e-6"                   # 0.164 pF
 
+# Estimated wire loads come from a 110 x 130 um floorplan: the MIM array
+# (C0 in the middle, unit cells around it on a 12 um pitch, each switch
+# beside its cell), the copy and steering pair at its top edge, and the
+# shifters in a row along its side. 0.15 fF per um is minimum Metal1 or
+# Metal2 with its area and fringe caps from the kit's extraction rules,
+# plus half again for neighbouring lines.
+FF_PER_UM = 0.15
+
 out = []
 label_count = 0
 
@@ -55,6 +63,15 @@ def cap(name, x, y, side, top, bottom):
                f"{{name={name} model=cap_cmim w={side} l={side} m=1 spiceprefix=X}}")
     label(x, y - 30, top, False)
     label(x, y + 30, bottom, False)
+
+
+def wire(x, y, net, length, route):
+    farad = f"{length * FF_PER_UM:.2g}f"
+    out.append(f"C {{sg13g2_pr/cap_cpara.sym}} {x} {y} 0 0 "
+               f"{{name=CW_{net} model=cparasitic C={farad} spiceprefix=X}}")
+    label(x, y - 30, net, False)
+    label(x, y + 30, "VSS", False)
+    text(x + 20, y + 40, f"{length} um, {route}", 0.15)
 
 
 def shifter(tag, x, y, inp, out_hv, out_hv_b):
@@ -135,6 +152,23 @@ for k in range(5):
     shifter(f"t{k}", 320 + 500 * k, 240, f"trim{k}", f"trim{k}_hv", f"trim{k}_hv_b")
 
 # -----------------------------------------------------------------------------
+# Wire loads
+# -----------------------------------------------------------------------------
+# A trim line runs past its bit's switches, 12 um a cell, after 20 um from
+# its shifter; bottom plates are loaded with the unit cells below.
+text(-1400, -560, "wire loads, length x 0.15 fF/um", 0.25)
+wires = [("source_drain", 8, "source to cascode"),
+         ("steer", 15, "cascode to the steering pair"),
+         ("ramp", 200, "top plates across the array"),
+         ("rst_b", 30, "inverter to MD and the dummy")]
+for k in range(5):
+    wires += [(f"trim{k}_b", 8, "inverter to the pull-down"),
+              (f"trim{k}_hv", 20 + 12 * 2 ** k, f"shifter past {2 ** k} switches"),
+              (f"trim{k}_hv_b", 8, "latch cross-over")]
+for index, (net, length, route) in enumerate(wires):
+    wire(-1380 + 200 * (index % 3), -460 + 140 * (index // 3), net, length, route)
+
+# -----------------------------------------------------------------------------
 # Trim array
 # -----------------------------------------------------------------------------
 text(-200, 500, "trim array, bit k is 2^k unit cells", 0.25)
@@ -151,6 +185,7 @@ for k in range(5):
         node = f"bottom{k}_{j}"
         cap(f"CU{k}_{j}", x, y, CU_SIDE, "ramp", node)
         mos("hvn", f"MT{k}_{j}", x, y + 90, TRIM_SW, node, f"trim{k}_hv", "VSS", "VSS")
+        wire(x + 60, y, node, 8, "plate to switch")
         column += 1
 
 with open(sys.argv[1], "w") as sheet:

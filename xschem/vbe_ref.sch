@@ -39,3 +39,15 @@ C {lab_pin.sym} 300 130 0 0 {name=l14 lab=VSS}
 T {1.0 pF, kickback filter
 smallest allowed, settles fastest
 return to the ramp array VSS} 360 80 0 0 0.2 0.2 {}
+T {wire loads, length x 0.15 fF/um} 560 -260 0 0 0.25 0.25 {}
+T {40 x 40 um floorplan: copy pair above the diode, C1 beside it
+minimum Metal1 or Metal2, area and fringe caps from the kit's
+extraction rules, plus half again for neighbouring lines} 560 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 580 -120 0 0 {name=CW_source_drain model=cparasitic C=1.2f spiceprefix=X}
+C {lab_pin.sym} 580 -150 0 0 {name=l15 lab=source_drain}
+C {lab_pin.sym} 580 -90 0 0 {name=l16 lab=VSS}
+T {8 um, source to cascode} 600 -80 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 780 -120 0 0 {name=CW_vbe model=cparasitic C=4.5f spiceprefix=X}
+C {lab_pin.sym} 780 -150 0 0 {name=l17 lab=vbe}
+C {lab_pin.sym} 780 -90 0 0 {name=l18 lab=VSS}
+T {30 um, cascode drain to the diode and C1} 800 -80 0 0 0.15 0.15 {}
