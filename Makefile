@@ -15,7 +15,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 RUNS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views netlists layout layout-png rtl synth model logic flow flow-png demo test pytest signoff pending crossings curves clean
+.PHONY: all views netlists layout layout-png rtl synth model logic flow flow-png demo test pytest signoff pending crossings model-samples curves clean
 
 all: views demo
 
@@ -167,6 +167,19 @@ crossings: views build/crossings/ripple_phases.sp
 	    $(CROSSING) startup --corner $$corner --at vddd_delay=1e-4 --out build/crossings/vddd_late_$$corner || exit 1; \
 	    $(CROSSING) ripple_phases --corner $$corner --out build/crossings/ripple_$$corner || exit 1; \
 	done; } 2>&1 | tee build/crossings/crossings.log
+
+# The model bench over 100 mismatch samples at tt. Every sample is listed
+# with its figures in build/model_samples/table.txt, and one without them
+# fails the target.
+
+MODEL_FIGURES := code trim_error_k trim_error_corrected_k untrimmed_k ota_offset_mv
+
+model-samples: views
+	@mkdir -p build/model_samples
+	-signoff sim signoff/wurl_ramp.toml model --corner tt --samples 100 -j 4 --out build/model_samples/run \
+	    > build/model_samples/sim.log 2>&1
+	set -o pipefail; $(PYTHON) -m wurl_ramp.sample_table build/model_samples/run model tt $(MODEL_FIGURES) \
+	    | tee build/model_samples/table.txt
 
 # -----------------------------------------------------------------------------
 # Datasheet curves, outside CI

@@ -44,6 +44,12 @@ Vhold  sweep 0     dc {hold_level} ac 1
 
 .ic v(xdut.xafe.xafe.ramp) = {ramp_start}
 
+* At 125 C some draws find no operating point from zero, because the first
+* Newton step is singular at the npn array's inner nodes; a transient power-up
+* of the same draws starts normally. A 1e11 ohm shunt on every node finds
+* the same point and moves no figure by more than its spread.
+.option rshunt=1e11
+
 .control
 set num_threads=1
 save v(vddd) v(cmp) i(vhold) v(xdut.xafe.xafe.ramp) v(xdut.xafe.xafe.vbe)

@@ -38,7 +38,8 @@ set num_threads=1
 
 * Every run ends once the comparator is well past its trip. A stop holds
 * for one run only, so it is set again before each.
-save v(cmp) v(xdut.rst) v(tcorner)
+save v(cmp) v(xdut.rst) v(tcorner) v(xdut.xafe.xafe.ramp) v(xdut.xafe.xafe.vbe)
++ v(xdut.xafe.xafe.xcore.na) v(xdut.xafe.xafe.xcore.nb)
 
 op
 let temp_corner = v(tcorner)
@@ -64,6 +65,18 @@ meas tran t_rel  when v(xdut.rst)=0.5 fall=1
 meas tran t_trip when v(cmp)=0.6 rise=1 td=t_rel
 let ramp = (t_trip - t_rel) * 1e6
 set ramp_supply_low = "$&ramp"
+meas tran t_low  when v(xdut.xafe.xafe.ramp)=0.2 rise=1 td=t_rel
+meas tran t_high when v(xdut.xafe.xafe.ramp)=0.4 rise=1 td=t_rel
+let slope = 0.2 / ((t_high - t_low) * 1e6)
+set slope_supply_low = "$&slope"
+let core_error = v(xdut.xafe.xafe.xcore.nb) - v(xdut.xafe.xafe.xcore.na)
+meas tran balance avg core_error from=t_low to=t_high
+let balance_uv = balance * 1e6
+set balance_supply_low = "$&balance_uv"
+let over = v(xdut.xafe.xafe.ramp) - v(xdut.xafe.xafe.vbe)
+meas tran trip_level find over at=t_trip
+let trip_mv = trip_level * 1e3
+set trip_supply_low = "$&trip_mv"
 
 alterparam vset = 3.6
 reset
@@ -74,6 +87,18 @@ meas tran t_rel  when v(xdut.rst)=0.5 fall=1
 meas tran t_trip when v(cmp)=0.6 rise=1 td=t_rel
 let ramp = (t_trip - t_rel) * 1e6
 set ramp_supply_high = "$&ramp"
+meas tran t_low  when v(xdut.xafe.xafe.ramp)=0.2 rise=1 td=t_rel
+meas tran t_high when v(xdut.xafe.xafe.ramp)=0.4 rise=1 td=t_rel
+let slope = 0.2 / ((t_high - t_low) * 1e6)
+set slope_supply_high = "$&slope"
+let core_error = v(xdut.xafe.xafe.xcore.nb) - v(xdut.xafe.xafe.xcore.na)
+meas tran balance avg core_error from=t_low to=t_high
+let balance_uv = balance * 1e6
+set balance_supply_high = "$&balance_uv"
+let over = v(xdut.xafe.xafe.ramp) - v(xdut.xafe.xafe.vbe)
+meas tran trip_level find over at=t_trip
+let trip_mv = trip_level * 1e3
+set trip_supply_high = "$&trip_mv"
 
 * ----------------------------------------------------------------------------
 * Slope from two quiet runs 4 K apart, one-sided at the range ends
@@ -101,6 +126,29 @@ set ramp_warm = "$&ramp"
 * ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
+
+* The ramp's slope stands for the ramp current, nb - na during the ramp
+* for the core's error in delta VBE (the OTA's offset), and ramp less vbe
+* at the trip for the comparator's level; each at both supplies.
+
+let slope_v_per_us_3v0 = $slope_supply_low
+let slope_v_per_us_3v6 = $slope_supply_high
+let ramp_current_change_ppm = (slope_v_per_us_3v6 / slope_v_per_us_3v0 - 1) * 1e6
+let core_error_uv_3v0 = $balance_supply_low
+let core_error_uv_3v6 = $balance_supply_high
+let core_error_change_uv = core_error_uv_3v6 - core_error_uv_3v0
+let trip_mv_3v0 = $trip_supply_low
+let trip_mv_3v6 = $trip_supply_high
+let trip_change_mv = trip_mv_3v6 - trip_mv_3v0
+echo "slope_v_per_us_3v0 = $&slope_v_per_us_3v0"
+echo "slope_v_per_us_3v6 = $&slope_v_per_us_3v6"
+echo "ramp_current_change_ppm = $&ramp_current_change_ppm"
+echo "core_error_uv_3v0 = $&core_error_uv_3v0"
+echo "core_error_uv_3v6 = $&core_error_uv_3v6"
+echo "core_error_change_uv = $&core_error_change_uv"
+echo "trip_mv_3v0 = $&trip_mv_3v0"
+echo "trip_mv_3v6 = $&trip_mv_3v6"
+echo "trip_change_mv = $&trip_change_mv"
 
 let ramp_us_3v0 = $ramp_supply_low
 let ramp_us_3v6 = $ramp_supply_high

@@ -45,3 +45,58 @@ def test_two_point_order_of_insertions_does_not_matter():
 def test_two_point_refuses_one_temperature():
     with pytest.raises(MeasureError):
         trim.two_point(700, 25, 690, 25)
+
+
+# ----------------------------------------------------------------------------
+# Curvature correction
+# ----------------------------------------------------------------------------
+
+DESIGN_BOW = (5.37e-5, 3.26e-7)
+TEMPS_C = range(-40, 126, 5)
+
+
+def bowed_counts(scale, slope=3.3e5, offset=-430.0):
+    """Counts whose two-point reading is T + scale * bow(T), without quantisation."""
+    def count_at(code, temp_c):
+        shown = temp_c + scale * trim.bow(temp_c, DESIGN_BOW)
+        return slope / (shown + trim.KELVIN) + offset + 0.01 * (code - 15)
+    return count_at
+
+
+def test_bow_passes_through_both_insertions():
+    assert trim.bow(trim.FIRST_INSERTION_C, DESIGN_BOW) == 0
+    assert trim.bow(trim.SECOND_INSERTION_C, DESIGN_BOW) == 0
+    assert trim.bow(-40, DESIGN_BOW) == pytest.approx(0.436, abs=0.002)
+
+
+def test_fit_bow_recovers_its_coefficients():
+    errors = [trim.bow(temp_c, DESIGN_BOW) for temp_c in TEMPS_C]
+    assert trim.fit_bow(TEMPS_C, errors) == pytest.approx(DESIGN_BOW, rel=1e-6)
+    flipped = [-error for error in errors]
+    assert trim.fit_bow(TEMPS_C, flipped) == pytest.approx(tuple(-value for value in DESIGN_BOW), rel=1e-6)
+
+
+def test_design_curvature_corrects_to_zero():
+    count_at = bowed_counts(1.0)
+    fitted = trim.two_insertions(count_at)
+    plain = trim.reading_errors(count_at, fitted.code, fitted.slope, fitted.offset, TEMPS_C)
+    assert max(map(abs, plain)) == pytest.approx(0.436, abs=0.002)
+    corrected = trim.corrected_errors(count_at, fitted.code, fitted.slope, fitted.offset, TEMPS_C, DESIGN_BOW)
+    assert max(map(abs, corrected)) < 0.005
+
+
+def test_double_curvature_leaves_one_bow():
+    count_at = bowed_counts(2.0)
+    fitted = trim.two_insertions(count_at)
+    corrected = trim.corrected_errors(count_at, fitted.code, fitted.slope, fitted.offset, TEMPS_C, DESIGN_BOW)
+    assert max(map(abs, corrected)) == pytest.approx(0.436, abs=0.01)
+    assert corrected[0] > 0
+
+
+def test_fit_bow_refuses_short_or_garbled_curves():
+    with pytest.raises(MeasureError):
+        trim.fit_bow([-40, 125], [0.4, 0.0])
+    with pytest.raises(MeasureError):
+        trim.fit_bow([-40, 0, 125], [0.4, float("nan"), 0.0])
+    with pytest.raises(MeasureError):
+        trim.fit_bow([-40, 0, 40, 125], [0.4, 0.1, 0.0])

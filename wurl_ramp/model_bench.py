@@ -8,7 +8,7 @@ import time
 from pathlib import Path
 
 from . import afe_model, model, spice_run, trim
-from .measure import MeasureError, read_wrdata, worst
+from .measure import CLOCK_HZ, MeasureError, read_wrdata, worst
 
 DECK = Path("benches") / "model_blocks.sp"
 SWEEP_FILE = "ramp_temp.txt"
@@ -109,6 +109,16 @@ def main():
     # two insertions, then readings over the range
     fitted = trim.two_insertions(count_at)
     errors = trim.reading_errors(count_at, fitted.code, fitted.slope, fitted.offset, READING_TEMPS_C)
+    corrected = trim.corrected_errors(count_at, fitted.code, fitted.slope, fitted.offset, READING_TEMPS_C)
+
+    # This run's own bow, from ramp times without quantisation, gives the
+    # constants of the fixed correction when the run is the design at tt.
+    def exact_count(code, temp_c):
+        return ramp_time(code, temp_c) * CLOCK_HZ
+
+    exact = trim.two_insertions(exact_count)
+    bow = trim.fit_bow(READING_TEMPS_C, trim.reading_errors(exact_count, exact.code, exact.slope, exact.offset,
+                                                            READING_TEMPS_C))
 
     # design constants, no trim; the figure is the signed error of largest size
     untrimmed = trim.reading_errors(count_at, trim.NOMINAL_CODE, trim.NOMINAL_SLOPE, trim.NOMINAL_OFFSET, READING_TEMPS_C)
@@ -128,12 +138,16 @@ def main():
     for name, scale, unit in (("tau", 1e9, "ns"), ("width", 1e3, "mv")):
         print(f"comparator_{name}_{unit} = {afe_model.comparator_law(parameters, name, corner['SIGNOFF_TEMP']) * scale:.4f}")
     # reading error and count at every temperature, for the datasheet's curves
-    for temp_c, error in zip(READING_TEMPS_C, errors):
+    for temp_c, error, corrected_error in zip(READING_TEMPS_C, errors, corrected):
         label = f"m{-temp_c}" if temp_c < 0 else f"{temp_c}"
         print(f"error_k_{label} = {error:.4f}")
+        print(f"corrected_k_{label} = {corrected_error:.4f}")
         print(f"count_{label} = {count_at(fitted.code, temp_c)}")
 
+    print(f"bow_linear = {bow[0]:.6e}")
+    print(f"bow_quadratic = {bow[1]:.6e}")
     print(f"trim_error_k = {max(abs(error) for error in errors):.4f}")
+    print(f"trim_error_corrected_k = {max(abs(error) for error in corrected):.4f}")
     print(f"untrimmed_k = {worst(untrimmed):.4f}")
     print(f"ota_offset_mv = {ota_offset_mv:.5f}")
 

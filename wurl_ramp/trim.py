@@ -21,6 +21,11 @@ NOMINAL_CODE   = 16
 NOMINAL_SLOPE  = 336241.17
 NOMINAL_OFFSET = -436.125
 
+# Curvature of the design after the two-point trim, bow(T) of the reading in
+# K with T in C; see bow() below. Fitted to the ramp times, without counts,
+# of the model bench at tt without mismatch.
+BOW = (5.3738e-05, 3.2572e-07)
+
 
 def fit_codes(codes, counts):
     """Straight line of count against trim code: (slope, intercept)."""
@@ -86,3 +91,41 @@ def two_insertions(count_at, codes=CODES):
 def reading_errors(count_at, code, slope, offset, temps_c):
     """Reading less true temperature, in K, at each temperature."""
     return [reading(count_at(code, temp_c), slope, offset) - temp_c for temp_c in temps_c]
+
+
+# ----------------------------------------------------------------------------
+# Curvature-corrected reading
+# ----------------------------------------------------------------------------
+# VBE's curvature leaves a bow that a/T + b cannot follow, zero at both
+# insertions and of one shape at every corner and sample. A cubic through
+# both insertion temperatures holds it, so the correction needs no third
+# insertion.
+
+def bow(temp_c, coefficients=BOW):
+    """Reading less true temperature that the fixed correction expects, in K."""
+    linear, quadratic = coefficients
+    return (temp_c - FIRST_INSERTION_C) * (temp_c - SECOND_INSERTION_C) * (linear + quadratic * temp_c)
+
+
+def fit_bow(temps_c, errors_k):
+    """Least-squares coefficients of bow() for a reading error curve."""
+    temps = np.asarray(temps_c, dtype=float)
+    errors = np.asarray(errors_k, dtype=float)
+    if temps.shape != errors.shape or np.unique(temps).size < 3:
+        raise MeasureError("the bow fit needs three temperatures or more, with one error each")
+    if not np.all(np.isfinite(errors)):
+        raise MeasureError("the bow fit needs finite errors")
+    base = (temps - FIRST_INSERTION_C) * (temps - SECOND_INSERTION_C)
+    basis = np.column_stack([base, base * temps])
+    (linear, quadratic), *_ = np.linalg.lstsq(basis, errors, rcond=None)
+    return float(linear), float(quadratic)
+
+
+def corrected(reading_c, coefficients=BOW):
+    """Reading with the fixed curvature correction, in C."""
+    return reading_c - bow(reading_c, coefficients)
+
+
+def corrected_errors(count_at, code, slope, offset, temps_c, coefficients=BOW):
+    """Corrected reading less true temperature, in K, at each temperature."""
+    return [corrected(reading(count_at(code, temp_c), slope, offset), coefficients) - temp_c for temp_c in temps_c]

@@ -118,7 +118,7 @@ mos("bias", PMOS, "MPK", S["nk_w"], S["nk_l"], "ncas", "vbp", "VDDA", "VDDA", "0
 mos("bias", NMOS, "MNK", S["nkd_w"], S["nkd_l"], "ncas", "ncas", "VSS", "VSS", "fold nodes 0.5 to 0.75 V")
 cap("bias", "CK", "ncas", "VSS", S["ncascap_side"], "0.5 pF, ncas held to VSS against ripple")
 mos("bias", NMOS, "MNV", S["nv_w"], S["nv_l"], "vbpc", "sen", "VSS", "VSS", "2x sense, vbpc up before nbias")
-mos("bias", PMOS, "MPV", S["vbpc_w"], S["vbpc_l"], "vbpc", "vbpc", "VDDA", "VDDA", "vbpc = vbp - 0.4 to 0.6 V")
+mos("bias", PMOS, "MPV", S["vbpc_w"], S["vbpc_l"], "vbpc", "vbpc", "VDDA", "VDDA", "vbpc 0.37 to 0.70 V below vbp, ss_cold to ff_hot")
 
 # start-up
 mos("start", PMOS, "MSS", S["sense_w"], S["sense_l"], "sen", "vbp", "VDDA", "VDDA", "current sense, 0.25 uA")
