@@ -194,7 +194,7 @@ below were found and fixed.
      - Severity
      - Fix or reason for none
      - Covered by
-   * - R3.1
+   * - FC1
      - The current bench drove the clock input straight from an ideal
        source, with no source impedance and no line.
      - minor
@@ -205,7 +205,7 @@ below were found and fixed.
        the design failures, section 8.
      - current, conversion and cold_conversion benches, and every bench on
        the front-end harness
-   * - R3.2
+   * - FC2
      - Start-up at ss_cold was 4.85 us against the 5 us limit, and a drawn
        core adds capacitance on every node of the loop.
      - serious
@@ -218,7 +218,7 @@ below were found and fixed.
        constant near 0.85 us, and the tail precharge at ss_cold set the rest,
        see the design failures, sections 6 and 7.
      - startup row at every corner, on the extracted core
-   * - R3.3
+   * - FC3
      - The start-up bench's check that the start-up branch ends below
        0.05 % of the core current left out MST, the tail precharge.
      - serious
@@ -226,7 +226,7 @@ below were found and fixed.
        and MSM), read from replicas held at their terminal voltages because
        the extracted core numbers its devices anew.
      - startup row; the planted start-up fault
-   * - R3.4
+   * - FC4
      - The conversion bench ran tt at 27 C twice, once for the row
        conversion and once for conversion_tt.
      - minor
@@ -236,14 +236,14 @@ below were found and fixed.
        when done rises, so the repeated run costs about 3.3 CPU-minutes
        (199 s in a signoff sim run of the conversion bench at tt).
      - conversion bench times in the README
-   * - R3.5
+   * - FC5
      - The comment on the ramp clamp MCL did not describe the device.
      - minor
      - The comment now says that its drain is the ramp, gate and source are
        VSS and its well is at VDDA, and that hot its drain junction pushes
        10 to 14 pA into the ramp.
      - ramp_gen sheet
-   * - R3.6
+   * - FC6
      - Outside the two phases of the ripple row the shift reached twice the
        row's figure at ff_hot, so two phases do not bound it.
      - serious

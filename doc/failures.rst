@@ -381,3 +381,25 @@ synthesised netlist had changed, so the step sequence, not the circuit, set
 it. Runs to 1.6 us passed with a 2 ns maximum step, with a node shunt of
 1e10 ohm and with tighter abstol and vntol, each at the same speed. The
 bench now takes a 2 ns maximum step, which leaves the figure unbiased.
+
+19. Comparator slowed by its wire loads
+=======================================
+
+With an estimated wire load on every internal net of the comparator, 35 um
+of line on each first-stage output and 20 um on p and y, comparator_delay
+at ff_hot rose from 32.9 to 44.79 ns against the 40 ns of the project's own
+row (signoff sim of comparator_delay at 8b1aa63, schematic). The second
+stage integrates its current step on y, and the added 3 fF there sets most
+of the trip time.
+
+20. Block deck found no operating point hot after the wire loads
+================================================================
+
+Once the wire loads were in, the model bench's block deck failed its
+operating point at 125 °C at tt nominal, as it had done for mismatch
+samples 40 and 45 of the 100-sample run and for sample 14 of a draw with
+seed 7. The first Newton step is singular at the npn array's inner nodes.
+The block deck now starts with a node shunt of 1e11 ohm, which finds the
+same point as a transient power-up, and every one of those draws gives its
+figures (commit dc0bd6f). The shunt moved the ramp times of the samples by
+3.6 ns at most.

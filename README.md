@@ -169,6 +169,10 @@ the 200 CPU-minutes that a 2-core landing allows.
 | faults of the macro | startup and trim_error at 3 corners each, logic once | 186 s wall |
 | ptat_core configuration | DRC, LVS, extraction, core_loop at 3 corners | 0.4 |
 
+The conversion bench runs at tt twice, once for the row conversion and once
+for conversion_tt at 27 °C, which is the same point. Both rows are locked,
+so the second run stays, at about 3.4 CPU-minutes.
+
 The current bench simulates 14 µs of the whole circuit with the sequencer as
 about 4500 equations of kit cells at transistor level, at reltol 1e-3 with a
 2 ns maximum step. Its start from the operating point needs a node shunt
