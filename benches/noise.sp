@@ -38,16 +38,20 @@ Hsense sense 0 Vsense 1e6
 Rsense sense 0 1g
 
 * ----------------------------------------------------------------------------
-* Comparator at its threshold
+* Comparator at its trip point
 * ----------------------------------------------------------------------------
 * A second comparator sees the threshold on both inputs through noiseless
-* copies, so its own noise is read referred to Vinput.
+* copies, with Vinput in series with inp. Its output carries the kit cell and
+* the wire of the macro's cmp line, so the transfer from Vinput to check_out
+* holds both stages and every wire load. Vinput's DC value is set to the
+* check comparator's own offset in the control block below.
 
 Ethreshold thr 0 xdut.xafe.xafe.vbe 0 1
-Vinput     inp thr 0 ac 1
+Vinput     inp thr dc 0 ac 1
 Einn       inn 0 xdut.xafe.xafe.vbe 0 1
-xcheck vdda vddd 0 xdut.xafe.vbp xdut.xafe.xafe.vbpc inp inn check_out comparator
+xcheck      vdda vddd 0 xdut.xafe.vbp xdut.xafe.xafe.vbpc inp inn check_out comparator
 xcheck_load check_load check_out vddd 0 sg13g2_buf_1
+xcheck_wire check_out 0 cparasitic c=10f
 
 * corner temperature, read back by the control block
 Btemp tcorner 0 v = temper
@@ -85,6 +89,42 @@ echo "vbe_other_v = $&vbe_other_v"
 option temp = $base_temp
 
 * ----------------------------------------------------------------------------
+* Trip point of the check comparator
+* ----------------------------------------------------------------------------
+* The output swings rail to rail over a few uV at the input, so the offset
+* is found by four sweeps, each 100 times finer around the last crossing,
+* and checked by an operating point. A sweep that finds no crossing leaves
+* the output at a rail there, which the post script refuses.
+
+let trip_half = v(vddd) / 2
+set trip_half   = "$&trip_half"
+set trip_centre = 0
+set trip_span   = 0.05
+repeat 4
+  let trip_lo   = $trip_centre - $trip_span
+  let trip_hi   = $trip_centre + $trip_span
+  let trip_step = $trip_span / 100
+  dc Vinput $&trip_lo $&trip_hi $&trip_step
+  meas dc trip_x when v(check_out)=$trip_half rise=1
+  set trip_centre = "$&trip_x"
+  let trip_next = $trip_span / 100
+  set trip_span = "$&trip_next"
+end
+alter Vinput dc = $trip_centre
+op
+let trip_offset_uv = $trip_centre * 1e6
+let trip_out_v     = v(check_out)
+let trip_vddd_v    = v(vddd)
+echo "trip_offset_uv = $&trip_offset_uv"
+echo "trip_out_v = $&trip_out_v"
+echo "trip_vddd_v = $&trip_vddd_v"
+
+ac lin 1 1 1
+let trip_gain = mag(v(check_out))
+let trip_gain_db = db(trip_gain)
+echo "comparator_gain_db = $&trip_gain_db"
+
+* ----------------------------------------------------------------------------
 * Spectra
 * ----------------------------------------------------------------------------
 * After each noise run the current plot holds the totals, and the one
@@ -98,7 +138,7 @@ noise v(xdut.xafe.xafe.vbe) Vinput dec 20 1 1g
 setplot previous
 wrdata noise_vbe.txt onoise_spectrum
 
-noise v(xcheck.a, xcheck.b) Vinput dec 20 1 1g
+noise v(check_out) Vinput dec 20 1 1g
 setplot previous
 wrdata noise_comparator.txt onoise_spectrum inoise_spectrum
 .endc

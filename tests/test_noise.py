@@ -39,3 +39,41 @@ def test_bad_spectrum_and_slope_fail():
         noise_estimate.integrate([1, 1], [1, 1])
     with pytest.raises(MeasureError):
         noise_estimate.kelvin_rms(0.5e-6, 0.65, 1e-15, 1e-5, 0.0)
+
+
+def one_pole(freq, density, gain, pole_hz):
+    output = density * gain / np.sqrt(1 + (freq / pole_hz) ** 2)
+    return output, np.full(freq.size, density)
+
+
+def test_one_pole_band():
+    # White S through one pole at fp integrates to S * pi/2 * fp at the input
+    density = 50e-9
+    pole = 2e6
+    freq = np.logspace(3, 10, 1401)
+    output, source = one_pole(freq, density, 3e4, pole)
+    noise, gain, band = noise_estimate.band_noise(freq, output, source)
+    assert gain == pytest.approx(3e4)
+    assert band == pytest.approx(math.pi / 2 * pole, rel=0.02)
+    assert noise == pytest.approx(math.sqrt(density**2 * math.pi / 2 * pole), rel=0.02)
+
+    wider, _, _ = noise_estimate.band_noise(freq, *one_pole(freq, density, 3e4, 4 * pole))
+    assert wider == pytest.approx(2 * noise, rel=0.02)
+
+
+def test_band_needs_rising_frequencies():
+    freq = np.logspace(3, 10, 1401)
+    output, source = one_pole(freq, 50e-9, 3e4, 2e6)
+    with pytest.raises(MeasureError):
+        noise_estimate.band_noise(freq[::-1], output[::-1], source[::-1])
+
+
+def test_band_needs_flat_start_and_fallen_end():
+    freq = np.logspace(3, 10, 1401)
+    output, source = one_pole(freq, 50e-9, 3e4, 2e6)
+    with pytest.raises(MeasureError):
+        noise_estimate.band_noise(freq[freq > 1e6], output[freq > 1e6], source[freq > 1e6])
+    with pytest.raises(MeasureError):
+        noise_estimate.band_noise(freq[freq < 2e7], output[freq < 2e7], source[freq < 2e7])
+    with pytest.raises(MeasureError):
+        noise_estimate.band_noise(freq, output[:-1], source)

@@ -6,20 +6,26 @@ import sys
 
 SIZES = dict(
     pw="20u", pl="1.25u",       # input pair
-    nw="0.5u", nl="2u",         # hv NMOS load unit
+    nw="0.5u", nl="1u",         # hv NMOS load unit, short for a light a and b
     nt=3,                       # tail units
-    nd=2, nc=1, nm=4,           # load units per side: diode, cross, mirror
+    nd=2, nc=1,                 # load units per side: diode, cross
+    nm=6,                       # mirror units per side
     cw="0.5u", cl="0.5u",       # hv NMOS cascodes under VDDD
     lw="0.3u", ll="0.5u",       # lv PMOS load mirror
-    iwp="0.3u", ilp="0.13u",    # output inverter
-    iwn="0.15u", iln="0.3u",
+    fwp="0.15u", fwn="0.15u",   # first inverter on y, minimum
+    swp="0.3u", swn="0.15u",    # second inverter
+    iwp="0.6u", iwn="0.3u",     # output inverter, drives the cmp line
+    il="0.13u",
 )
 OUTPUT = sys.argv[1]
 
 # Estimated wire loads, from a 60 x 50 um floorplan: pair and tail on top,
-# the NMOS load rows below them, the VDDD stage at the bottom edge. 0.15 fF
-# per um is minimum Metal1 or Metal2 with its area and fringe caps from the
-# kit's extraction rules, plus half again for neighbouring lines.
+# the NMOS load rows below them, the VDDD stage at the bottom edge. The two
+# cascodes stand in the VDDD row beside the lv load and the inverters, so the
+# long run from the load rows is on their sources (pc, yc), which the
+# cascodes hold at a low impedance, and p and y stay short. 0.15 fF per um
+# is minimum Metal1 or Metal2 with its area and fringe caps from the kit's
+# extraction rules, plus half again for neighbouring lines.
 FF_PER_UM = 0.15
 WIRES = (
     ("t1",   6,  "source unit to its cascode"),
@@ -28,10 +34,12 @@ WIRES = (
     ("tail", 40, "three cascodes across the pair, both wells"),
     ("a",    35, "pair drain down the load row, cross gate of b"),
     ("b",    35, "pair drain down the load row, cross gate of a"),
-    ("pc",   10, "mirror drains to the cascode"),
-    ("yc",   10, "mirror drains to the cascode"),
-    ("p",    20, "cascode drain up to both lv gates"),
-    ("y",    20, "cascode drain, lv load, output inverter gates"),
+    ("pc",   30, "mirror drains down to the cascode in the VDDD row"),
+    ("yc",   30, "mirror drains down to the cascode in the VDDD row"),
+    ("p",    8,  "cascode drain beside both lv gates"),
+    ("y",    8,  "cascode drain, lv load, first inverter gates, abutted"),
+    ("n1",   4,  "first inverter to second, abutted"),
+    ("n2",   4,  "second inverter to output inverter, abutted"),
 )
 
 S = SIZES
@@ -71,7 +79,8 @@ dev("hvp", "MB", S["pw"], S["pl"], "b", "inn", "tail", "tail")
 group("Load", f"unit {S['nw']}/{S['nl']}, strong inversion for copy match\n"
               f"{S['nd']} diode, {S['nc']} cross, {S['nm']} mirror units a side\n"
               "Cross units are half the diode width, so the load doubles the gain "
-              "without latching and shows no hysteresis.")
+              "without latching and shows no hysteresis.\n"
+              "The gates on a and b set the first stage's lag, so the units are 1 um long.")
 for side, node, other, copy in (("A", "a", "b", "pc"), ("B", "b", "a", "yc")):
     for i in range(S["nd"]):
         dev("hvn", f"ND{side}{i}", S["nw"], S["nl"], node, node, "VSS", "VSS")
@@ -82,16 +91,24 @@ for side, node, other, copy in (("A", "a", "b", "pc"), ("B", "b", "a", "yc")):
 
 group("Second stage", "cascodes match copy drains, isolate y\n"
                       "lv load mirror small, low y capacitance\n"
-                      "The load copies the inp branch, so y compares the two branch currents.")
+                      "The load copies the inp branch, so y compares the two branch currents.\n"
+                      f"{S['nm']} mirror units a side hold the trip within 40 ns with wcs passives on ff\n"
+                      "transistors, for about 1.2 uA more idle VDDD at tt than four.")
 dev("hvn", "NCA", S["cw"], S["cl"], "p", "VDDD", "pc", "VSS")
 dev("hvn", "NCB", S["cw"], S["cl"], "y", "VDDD", "yc", "VSS")
 dev("lvp", "MPA", S["lw"], S["ll"], "p", "p", "VDDD", "VDDD")
 dev("lvp", "MPB", S["lw"], S["ll"], "y", "p", "VDDD", "VDDD")
 
-group("Output", "threshold skewed toward VDDD\n"
-                "y idles at VDDD, so a high threshold keeps VDDD ripple out of the trip time.")
-dev("lvp", "MPO", S["iwp"], S["ilp"], "out", "y", "VDDD", "VDDD")
-dev("lvn", "MNO", S["iwn"], S["iln"], "out", "y", "VSS", "VSS")
+group("Output", "three inverters, the first minimum on y\n"
+                "Every fF on y slows the trip, so the first inverter is minimum. At that size the\n"
+                "lv NMOS is weak, and equal widths put the trip at 0.44 to 0.47 of VDDD.\n"
+                "The chain keeps the cmp line and its kit cell off y.")
+dev("lvp", "MP1", S["fwp"], S["il"], "n1", "y", "VDDD", "VDDD")
+dev("lvn", "MN1", S["fwn"], S["il"], "n1", "y", "VSS", "VSS")
+dev("lvp", "MP2", S["swp"], S["il"], "n2", "n1", "VDDD", "VDDD")
+dev("lvn", "MN2", S["swn"], S["il"], "n2", "n1", "VSS", "VSS")
+dev("lvp", "MPO", S["iwp"], S["il"], "out", "n2", "VDDD", "VDDD")
+dev("lvn", "MNO", S["iwn"], S["il"], "out", "n2", "VSS", "VSS")
 
 # ---------------------------------------------------------------------------
 # Sheet
