@@ -77,3 +77,31 @@ def test_band_needs_flat_start_and_fallen_end():
         noise_estimate.band_noise(freq[freq < 2e7], output[freq < 2e7], source[freq < 2e7])
     with pytest.raises(MeasureError):
         noise_estimate.band_noise(freq, output[:-1], source)
+
+
+def write_run(folder, trip_out_v):
+    freq = np.logspace(0, 10, 2001)
+    figures = dict(noise_temp_c=27, temp_step_k=4, i_ramp_a=0.5e-6, vbe_v=0.65, i_ramp_other_a=0.51e-6,
+                   vbe_other_v=0.644, trip_out_v=trip_out_v, trip_vddd_v=1.2)
+    (folder / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+    silent = np.full(freq.size, 1e-30)
+    np.savetxt(folder / "noise_ramp.txt", np.column_stack([freq, silent]))
+    np.savetxt(folder / "noise_vbe.txt", np.column_stack([freq, silent]))
+    output, source = one_pole(freq, 50e-9, 3e4, 2e6)
+    np.savetxt(folder / "noise_comparator.txt", np.column_stack([freq, output, freq, source]))
+
+
+def test_estimate_from_run_folder(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, 0.6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    noise_estimate.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["comparator_noise_uv"]) == pytest.approx(50e-3 * math.sqrt(math.pi / 2 * 2e6), rel=0.02)
+    assert float(printed["comparator_gain"]) == pytest.approx(3e4, rel=1e-3)
+
+
+def test_estimate_refuses_comparator_at_a_rail(tmp_path, monkeypatch):
+    write_run(tmp_path, 1.19)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        noise_estimate.main()
