@@ -195,6 +195,20 @@ A reading is then
 
    T = \frac{a}{N - b}
 
+After the trim the error is mostly one systematic bow, the curvature of VBE
+that a/T + b leaves, of the same shape at every corner and sample. A reading
+can take a fixed correction for it, with no third insertion:
+
+.. math::
+
+   T_c = T - (T - 25)(T - 125)(k_1 + k_2 T)
+
+with T in °C, k1 = 5.3738e-5 and k2 = 3.2572e-7 per K². The correction is
+zero at both insertion temperatures. k1 and k2 were fitted to the reading
+errors of the model bench at tt without mismatch, from its ramp times
+before quantisation (``wurl_ramp.trim``). The plain two-point reading is the
+one that the specification's rows judge.
+
 The code span of 0 to 31 covers C from 0.68 to 1.30 of mid-scale in steps of
 about 2 %, against the 0.83 to 1.26 that the wcs and bcs corners need.
 

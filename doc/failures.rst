@@ -388,9 +388,20 @@ bench now takes a 2 ns maximum step, which leaves the figure unbiased.
 With an estimated wire load on every internal net of the comparator, 35 um
 of line on each first-stage output and 20 um on p and y, comparator_delay
 at ff_hot rose from 32.9 to 44.79 ns against the 40 ns of the project's own
-row (signoff sim of comparator_delay at 8b1aa63, schematic). The second
-stage integrates its current step on y, and the added 3 fF there sets most
-of the trip time.
+row (signoff sim of comparator_delay at 8b1aa63, schematic), and the
+crossing corner ff_wcs_passives had given 42.0 ns before them. The first
+stage lags on a and b, which carry their wire and the load units' gates, and
+y needs more overdrive to reach its inverter's threshold. The load units are
+now 1 um long instead of 2 um, the mirror has six units a side instead of
+four, the two cascodes stand in the VDDD row so that p and y are 8 um long,
+and a minimum inverter on y leads a chain of three. The worst delay is
+35.4 ns at ff_wcs_passives (signoff sim at a9ff438), for 1.25 uA more idle
+VDDD current at tt. Eight mirror units alone gave 39.9 ns, and a 10 um input
+pair 42.1 ns. A 2 um lv mirror was fast (18.9 ns) but moved the balance of
+y against the inverter's threshold with temperature, so the spread at tt
+reached 21.9 ns against its 20 ns row. The change costs 0.013 K of noise at
+ff_hot and raises ripple_shift at ss_cold from 0.159 to 0.172 K, within its
+0.2 K row.
 
 20. Block deck found no operating point hot after the wire loads
 ================================================================
