@@ -16,6 +16,7 @@ RESET    = dict(w="2u",   l="0.45u")   # reset switch
 DUMMY    = dict(w="1u",   l="0.45u")   # reset charge dummy
 CLAMP    = dict(w="2u",   l="1u")      # ramp clamp
 TRIM_SW  = dict(w="0.6u", l="1u")     # trim unit switch
+TRIM_TIE = dict(w="0.15u", l="1u")     # off-unit plate tie
 SHIFT_N  = dict(w="2u",   l="0.45u")   # level shifter pull-down
 SHIFT_P  = dict(w="0.3u", l="2u")      # level shifter cross-coupled load
 INV_N    = dict(w="0.5u", l="0.13u")   # input inverter
@@ -154,17 +155,18 @@ for k in range(5):
 # -----------------------------------------------------------------------------
 # Wire loads
 # -----------------------------------------------------------------------------
-# A trim line runs past its bit's switches, 12 um a cell, after 20 um from
-# its shifter; bottom plates are loaded with the unit cells below.
+# A trim line and its complement each run past their bit's switches, 12 um
+# a cell, after 20 um from the shifter; bottom plates are loaded with the
+# unit cells below.
 text(-1400, -560, "wire loads, length x 0.15 fF/um", 0.25)
 wires = [("source_drain", 8, "source to cascode"),
          ("steer", 15, "cascode to the steering pair"),
-         ("ramp", 200, "top plates across the array"),
+         ("ramp", 320, "top plates across the array, 4 um to each tie"),
          ("rst_b", 30, "inverter to MD and the dummy")]
 for k in range(5):
     wires += [(f"trim{k}_b", 8, "inverter to the pull-down"),
               (f"trim{k}_hv", 20 + 12 * 2 ** k, f"shifter past {2 ** k} switches"),
-              (f"trim{k}_hv_b", 8, "latch cross-over")]
+              (f"trim{k}_hv_b", 20 + 12 * 2 ** k, f"shifter past {2 ** k} ties")]
 for index, (net, length, route) in enumerate(wires):
     wire(-1380 + 200 * (index % 3), -460 + 140 * (index // 3), net, length, route)
 
@@ -177,15 +179,22 @@ text(-200, 530, "unit Cu 0.164 pF with its own switch, so off-bit\n"
                 "switch 0.6u/1u, about 5 kOhm on a VDDA gate, so I x Ron\n"
                 "is about 35 uV and equal for every bit; L of 1 um cuts\n"
                 "off-state leakage at 125 C")
+text(1800, 640, "an off unit's tie holds its bottom plate on the ramp; left\n"
+                "floating, the plate went to -0.6 V when the ramp was cleared\n"
+                "from the clamp, and its slow recovery through the switch\n"
+                "pushed a decaying current into the ramp across the release\n"
+                "tie 0.15u/1u: it carries only junction charge, and its\n"
+                "small gate keeps VDDA ripple off the ramp")
 column = 0
 for k in range(5):
     for j in range(2 ** k):
         x = -180 + 120 * (column % 16)
-        y = 640 + 200 * (column // 16) + 0
+        y = 640 + 300 * (column // 16)
         node = f"bottom{k}_{j}"
         cap(f"CU{k}_{j}", x, y, CU_SIDE, "ramp", node)
         mos("hvn", f"MT{k}_{j}", x, y + 90, TRIM_SW, node, f"trim{k}_hv", "VSS", "VSS")
-        wire(x + 60, y, node, 8, "plate to switch")
+        mos("hvn", f"MB{k}_{j}", x, y + 200, TRIM_TIE, "ramp", f"trim{k}_hv_b", node, "VSS")
+        wire(x + 60, y, node, 12, "plate to switch and tie")
         column += 1
 
 with open(sys.argv[1], "w") as sheet:
