@@ -124,7 +124,9 @@ text(220, -290, "dump side, same size as MR\n"
 text(-200, -120, "reset, clamp, C0", 0.25)
 mos("hvn", "MRST", -180, -40, RESET, "ramp", "rst", "VSS", "VSS")
 text(-100, -70, "gate on VDDD from rst\n"
-                "carries no current at release\n"
+                "MD dumps the copy while rst is high, so no\n"
+                "current crosses MRST at release and its\n"
+                "VDDD-dependent Ron stays out of the pedestal\n"
                 "clears 1.43 V in 0.41 us at ss_cold, code 31")
 mos("hvn", "MRSTD", -180, 60, DUMMY, "ramp", "rst_b", "ramp", "VSS")
 text(-100, 40, "half-size dummy on rst_b\n"
@@ -179,12 +181,13 @@ text(-200, 530, "unit Cu 0.164 pF with its own switch, so off-bit\n"
                 "switch 0.6u/1u, about 5 kOhm on a VDDA gate, so I x Ron\n"
                 "is about 35 uV and equal for every bit; L of 1 um cuts\n"
                 "off-state leakage at 125 C")
-text(1800, 640, "an off unit's tie holds its bottom plate on the ramp; left\n"
-                "floating, the plate went to -0.6 V when the ramp was cleared\n"
-                "from the clamp, and its slow recovery through the switch\n"
-                "pushed a decaying current into the ramp across the release\n"
-                "tie 0.15u/1u: it carries only junction charge, and its\n"
-                "small gate keeps VDDA ripple off the ramp")
+text(1800, 640, "an off unit's tie holds its bottom plate on the ramp\n"
+                "A floating plate was kicked to -0.6 V when the ramp was\n"
+                "cleared from the clamp. It then recovered through its switch\n"
+                "and pushed a decaying current into the ramp across the\n"
+                "release, which the pedestal figure counts.\n"
+                "tie 0.15u/1u carries only junction charge, and its small\n"
+                "gate keeps VDDA ripple off the ramp")
 column = 0
 for k in range(5):
     for j in range(2 ** k):
