@@ -16,7 +16,7 @@ RESET    = dict(w="2u",   l="0.45u")   # reset switch
 DUMMY    = dict(w="1u",   l="0.45u")   # reset charge dummy
 CLAMP    = dict(w="2u",   l="1u")      # ramp clamp
 TRIM_SW  = dict(w="0.6u", l="1u")     # trim unit switch
-TRIM_TIE = dict(w="0.15u", l="1u")     # off-unit plate tie
+TRIM_TIE = dict(w="0.15u", l="0.45u")  # off-unit plate tie
 SHIFT_N  = dict(w="2u",   l="0.45u")   # level shifter pull-down
 SHIFT_P  = dict(w="0.3u", l="2u")      # level shifter cross-coupled load
 INV_N    = dict(w="0.5u", l="0.13u")   # input inverter
@@ -186,8 +186,8 @@ text(1800, 640, "an off unit's tie holds its bottom plate on the ramp\n"
                 "cleared from the clamp. It then recovered through its switch\n"
                 "and pushed a decaying current into the ramp across the\n"
                 "release, which the pedestal figure counts.\n"
-                "tie 0.15u/1u carries only junction charge, and its small\n"
-                "gate keeps VDDA ripple off the ramp")
+                "tie 0.15u/0.45u carries only junction charge. With L of\n"
+                "1 um it added about 4 ns of ripple shift at ss_cold.")
 column = 0
 for k in range(5):
     for j in range(2 ** k):
