@@ -203,7 +203,7 @@ can take a fixed correction for it, with no third insertion:
 
    T_c = T - (T - 25)(T - 125)(k_1 + k_2 T)
 
-with T in °C, k1 = 5.3738e-5 and k2 = 3.2572e-7 per K². The correction is
+with T in °C, k1 = 5.1144e-5 per K and k2 = 3.1473e-7 per K². The correction is
 zero at both insertion temperatures. k1 and k2 were fitted to the reading
 errors of the model bench at tt without mismatch, from its ramp times
 before quantisation (``wurl_ramp.trim``). The plain two-point reading is the

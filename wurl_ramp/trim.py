@@ -16,15 +16,15 @@ SECOND_INSERTION_C = 125
 
 # Design constants for an untrimmed reading, from the model bench at tt
 # without mismatch, Verilog-A model fitted to the extracted core and the
-# schematic blocks: code 16, N1 = 691.633 at 25 C and N2 = 408.384 at 125 C.
-NOMINAL_CODE   = 16
-NOMINAL_SLOPE  = 336241.17
-NOMINAL_OFFSET = -436.125
+# schematic blocks: code 15, N1 = 684.021 at 25 C and N2 = 403.421 at 125 C.
+NOMINAL_CODE   = 15
+NOMINAL_SLOPE  = 333096.79
+NOMINAL_OFFSET = -433.191
 
 # Curvature of the design after the two-point trim, bow(T) of the reading in
 # K with T in C; see bow() below. Fitted to the ramp times, without counts,
 # of the model bench at tt without mismatch.
-BOW = (5.3738e-05, 3.2572e-07)
+BOW = (5.1144e-05, 3.1473e-07)
 
 
 def fit_codes(codes, counts):

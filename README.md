@@ -257,7 +257,7 @@ fitted count is nearest 686 and the count N1 there, and at 125 °C takes N2 at
 the same code. Then a = (N1 - N2) / (1/T1 - 1/T2), b = N1 - a/T1, and a
 reading is T = a / (N - b). trim_error_k is the worst |reading - T| from -40 to
 125 °C in 5 K steps, quantisation included. untrimmed_k reads the counts with
-the design constants in `wurl_ramp/trim.py` (code 16 and a, b from the model
+the design constants in `wurl_ramp/trim.py` (code 15 and a, b from the model
 bench at tt without mismatch) and gives the signed error of largest size over
 the same range.
 
