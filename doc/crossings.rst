@@ -171,21 +171,30 @@ were not written out; their supplies and pins are the VDDD nets above.
 Design review DR5 asks that the ramp's pedestal at the release stay below
 0.1 mV at ss_cold and move by less than 0.05 mV when VDDD drops by 0.2 V.
 The conversion bench ran at ss_cold with VDDD at 1.08 V and at 0.88 V
-(commit 2a58396, ``signoff sim`` of the conversion bench with
-``--at vddd=1.08,0.88``, core extracted). Its figures are listed below.
+(``signoff sim`` of the conversion bench with ``--at vddd=1.08`` and
+``--at vddd=0.88``, core extracted, other leaves from their schematics).
+The table below gives the pedestal before and after the off trim units'
+bottom plates were tied to the ramp.
 
-==========  ============  =======  ==========
-VDDD        pedestal_mv   Count    Ramp time
-==========  ============  =======  ==========
-1.08 V      0.412 mV      1215     18.9629 us
-0.88 V      0.660 mV      1215     18.9536 us
-==========  ============  =======  ==========
+==================================  ===========  ===========  ==========
+Commit                              1.08 V       0.88 V       Change
+==================================  ===========  ===========  ==========
+8b1aa63, plates floating            0.410 mV     0.658 mV     0.248 mV
+0fca93e, ties 0.15/1 um             -0.076 mV    -0.081 mV    0.005 mV
+16b2da6, ties 0.15/0.45 um          -0.076 mV    -0.081 mV    0.005 mV
+==================================  ===========  ===========  ==========
 
-Neither target is met. The pedestal is 0.41 mV at the corner's own VDDD and
-moves by 0.25 mV for the 0.2 V drop, which starts the ramp 9.3 ns early,
-0.08 K at the corner's 0.1136 us/K. A constant pedestal trims out, and the
-ripple_shift row, which holds VDDD droop with VSS bounce at 50 MHz, is met
-at 0.148 K. The miss is listed in ``signoff/pending`` (pedestal_vddd).
+Both targets are met at 16b2da6. A floating plate went to about -0.6 V when
+the ramp was cleared from the clamp, and its recovery through its switch
+flowed through the reset switch and on across the release, so the pedestal
+followed the switch's VDDD-gated resistance. With the ties the steering pair
+carries the copy current during reset and the reset switch none. The ties at
+1 um added 3.9 ns to the worst ripple phase at ss_cold (0.191 K), and at
+0.45 um 1.1 ns (0.168 K), against 0.159 K before them (``signoff sim`` of the
+ripple bench at ss_cold). The pedestal was measured at code 16, the bench's
+code. A copy of the conversion deck stopped 2 us after the release, run by
+hand at ss_cold and VDDD 1.08 V, gave about -0.18 mV at code 0 and
+-0.05 mV at code 31.
 
 7. Model bench with 100 samples
 ===============================

@@ -59,12 +59,13 @@ and what covers it now. A bench or row named here is in
      - The reset pedestal I_ramp x Ron moved with VDDD-VSS droop by about
        12 ns at ss_cold.
      - serious
-     - The ramp current is steered away during reset, so the switch carries
-       none at the release, and a dummy takes back its charge (WURL-RAMP
-       datasheet, section 1). The conversion bench prints pedestal_mv.
-       At ss_cold the pedestal is 0.41 mV and moves by 0.25 mV for a
-       0.2 V drop of VDDD, so both targets are missed (WURL-RAMP crossings,
-       section 6).
+     - Steering alone did not meet the targets: at ss_cold the pedestal
+       was 0.41 mV and moved by 0.25 mV for a 0.2 V drop of VDDD, because
+       the off trim units' floating bottom plates recovered through the
+       reset switch across the release. Each off plate is now tied to the
+       ramp, and the pedestal is -0.076 mV, moving by 0.005 mV (section 6,
+       R3.4; WURL-RAMP crossings, section 6). The conversion bench prints
+       pedestal_mv.
      - ripple_shift row; pedestal_mv of the conversion bench; runs at VDDD
        1.08 and 0.88 V outside CI
    * - DR6
@@ -345,3 +346,122 @@ Each was run in the logic bench or the flow before it was written here.
      - Not run. The models configuration does not read the sequencer's
        layout, so the check is listed in the datasheet's caveats.
      - none
+
+6. Third review
+===============
+
+A review of main at 718aeee read the netlists, benches and layout script
+with short DC, AC, noise and transient runs of its own, and found figures
+that rested on conditions weaker than the specification asks. The rows
+below are those taken up in the front end's second revision. R3.3, R3.7,
+the layout part of R3.8 and DR14 change the trim and the drawn core and are
+listed in ``signoff/pending`` until they are built. Every figure names its
+run. Schematic means the leaves from their schematics with the PTAT core
+extracted, as signoff simulates them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R3.1
+     - ramp_gen, the comparator and vbe_ref carried no wire load on any
+       internal net, against the specification and the datasheet's
+       caveats.
+     - serious
+     - Every internal net of the three leaves carries cparasitic at
+       0.15 fF/um times its length in a floorplan of the block, with the
+       route beside it in the schematic. The loads slowed the comparator to
+       44.79 ns at ff_hot, and its second stage was reworked (design
+       failures, section 19). comparator_delay is 25.98, 27.02 and
+       26.48 ns at tt, ss_cold and ff_hot and 35.41 ns at ff_wcs_passives
+       (signoff sim at a9ff438, schematic).
+     - comparator_delay and code_linearity rows at every corner; the
+       crossings, section 2
+   * - R3.2
+     - The noise estimate divided the comparator's first-stage output
+       noise up to 1 GHz by the stage's DC gain, and the unloaded stage had
+       no band limit.
+     - serious
+     - A second comparator with every load in place is set at its own trip
+       point by three finer DC sweeps, and its output noise at check_out is
+       integrated and referred to its input through its low-frequency gain.
+       The post script refuses a comparator off its trip point, a gain
+       below 100, a transfer that is not flat at the sweep's start, and a
+       spectrum that has not fallen by its end. noise_k_rms is 0.065,
+       0.046 and 0.094 K at tt, ss_cold and ff_hot (signoff sim at a9ff438,
+       schematic), so the stretch row is met with no band limit of the
+       comparator's own.
+     - noise stretch row at every corner; pytest: a white source through
+       one pole within 2 %, falling frequencies refused
+   * - R3.4
+     - The reset pedestal missed both targets of DR5: 0.41 mV at ss_cold,
+       moving by 0.25 mV from VDDD 1.08 to 0.88 V.
+     - serious
+     - The off trim units' bottom plates floated. When the ramp was cleared
+       from the clamp a plate went to about -0.6 V, and its recovery
+       through its switch pushed a decaying current through MRST across the
+       release. A 0.15/0.45 um hv NMOS now ties each off plate to the ramp.
+       The pedestal is -0.076 mV at VDDD 1.08 V and -0.081 mV at 0.88 V,
+       a change of 0.005 mV (signoff sim of the conversion bench at
+       ss_cold, 16b2da6, schematic). MRST keeps its VDDD gate (DR16).
+     - pedestal runs in the crossings, section 6; ripple_shift row
+   * - R3.5
+     - Samples 40 and 45 of the 100-sample model run, and sample 14 of a
+       draw with seed 7, found no operating point at 125 °C in the block
+       deck.
+     - serious
+     - The block deck starts with a 1e11 ohm node shunt (design failures,
+       section 20). A sample that gives no figures fails the bench, and
+       ``make model-samples`` runs the 100 samples and lists each one.
+     - model rows; the crossings, section 7
+   * - R3.6
+     - The start-up check compared the core's current with a formula on a
+       resistor that has its own mismatch draw, so it reported 1000 us for
+       samples that settled in 2.2 us, and it could not serve DR8's
+       half-on start.
+     - serious
+     - See DR17. Start-up over 16 samples at ss_cold and ff_hot, the
+       half-on start and DR9's power-up runs are make targets, written up
+       in the crossings, section 8.
+     - ``make startup-samples``, ``make startup-half-on``,
+       ``make power-up``
+   * - R3.8
+     - vbpc's comment in the core was wrong, and the supply bench did not
+       print the ramp current, the ΔVBE error and the trip level at both
+       supplies, as DR2 asks.
+     - minor
+     - The comment gives 0.37 to 0.70 V below vbp from ss_cold to ff_hot
+       (operating points at dc0bd6f). The supply bench prints the ramp
+       slope at 3.0 and 3.6 V, its change in ppm, the core's OTA balance
+       and the trip level at both supplies. At ss_cold the ramp current
+       moves by 12.8 ppm, the balance by 0.57 uV and the trip by 3 uV
+       (signoff sim of the supply bench at dc0bd6f, schematic).
+     - supply_shift row at every corner
+   * - DR16
+     - Moving the reset gate to VDDA through the trim bits' level shifter
+       would put the shifter's VDDD-dependent delay into the pedestal, and
+       a VDDA-swing MRST against a VDDD-swing dummy would lose its charge
+       cancellation.
+     - serious
+     - Not needed. With the plates tied, the ramp sits within 0.1 uV of
+       VSS during reset and the steering pair dumps the copy current, so
+       MRST carries no current at the release and a stronger gate has
+       nothing left to remove. The release stays on the VDDD-level edge of
+       the steering pair.
+     - pedestal runs at VDDD 1.08 and 0.88 V (R3.4)
+   * - DR17
+     - A start-up check that takes the settled value from the run's own
+       end passes a core that settles at a wrong point.
+     - serious
+     - The start-up bench takes its reference from an operating point of
+       the same deck and draw with the shunt start, and checks it against
+       NF kT/q ln 8 / R and against the OTA balance, beside the start-up
+       branch check. A core held at half current to the end reads 1000 us
+       against the reference, where its own end would have passed it.
+     - startup row at every corner; the planted start-up fault; the
+       crossings, section 8
