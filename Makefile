@@ -168,6 +168,49 @@ crossings: views build/crossings/ripple_phases.sp
 	    $(CROSSING) ripple_phases --corner $$corner --out build/crossings/ripple_$$corner || exit 1; \
 	done; } 2>&1 | tee build/crossings/crossings.log
 
+# Start-up over 16 mismatch samples at ss_cold and ff_hot, the core released
+# from half its current and held there, and conversions with a start every
+# 2 us through a 100 us VDDA ramp in both supply orders, against the
+# conversion bench. Each target writes its table into build/startup/, failed
+# runs listed, and fails when a run does. signoff's own status is ignored,
+# because the table lists every run that gave no figure.
+
+STARTUP_OUT  := build/startup
+STARTUP_RUNS := tt,ss_cold,ff_hot
+
+.PHONY: startup-samples startup-half-on power-up
+
+startup-samples: views
+	@mkdir -p $(STARTUP_OUT)
+	-signoff sim signoff/wurl_ramp.toml startup --corner ss_cold --samples 16 -j 2 \
+	    --out $(STARTUP_OUT)/samples_ss_cold > $(STARTUP_OUT)/samples_ss_cold.log 2>&1
+	-signoff sim signoff/wurl_ramp.toml startup --corner ff_hot --samples 16 -j 2 \
+	    --out $(STARTUP_OUT)/samples_ff_hot > $(STARTUP_OUT)/samples_ff_hot.log 2>&1
+	$(PYTHON) -m wurl_ramp.startup_checks samples $(STARTUP_OUT)/samples.md --samples 16 \
+	    ss_cold=$(STARTUP_OUT)/samples_ss_cold ff_hot=$(STARTUP_OUT)/samples_ff_hot
+
+startup-half-on: views
+	@mkdir -p $(STARTUP_OUT)
+	-$(CROSSING) startup --corner $(STARTUP_RUNS) --at hold=10u \
+	    --out $(STARTUP_OUT)/half_on > $(STARTUP_OUT)/half_on.log 2>&1
+	-$(CROSSING) startup --corner $(STARTUP_RUNS) --at hold=10u --at released=0 \
+	    --out $(STARTUP_OUT)/held > $(STARTUP_OUT)/held.log 2>&1
+	$(PYTHON) -m wurl_ramp.startup_checks half-on $(STARTUP_OUT)/half_on.md --corners $(STARTUP_RUNS) \
+	    --released $(STARTUP_OUT)/half_on --held $(STARTUP_OUT)/held
+
+# About 30 CPU-minutes a run, nine runs
+power-up: views
+	@mkdir -p $(STARTUP_OUT)
+	-$(CROSSING) conversion --corner $(STARTUP_RUNS) \
+	    --out $(STARTUP_OUT)/steady > $(STARTUP_OUT)/steady.log 2>&1
+	-$(CROSSING) power_up --corner $(STARTUP_RUNS) \
+	    --out $(STARTUP_OUT)/power_up > $(STARTUP_OUT)/power_up.log 2>&1
+	-$(CROSSING) power_up --corner $(STARTUP_RUNS) --at vddd_delay=100u \
+	    --out $(STARTUP_OUT)/power_up_vddd_late > $(STARTUP_OUT)/power_up_vddd_late.log 2>&1
+	$(PYTHON) -m wurl_ramp.startup_checks power-up $(STARTUP_OUT)/power_up.md --corners $(STARTUP_RUNS) \
+	    --steady $(STARTUP_OUT)/steady "VDDD first=$(STARTUP_OUT)/power_up" \
+	    "VDDD 100 us after VDDA=$(STARTUP_OUT)/power_up_vddd_late"
+
 # -----------------------------------------------------------------------------
 # Datasheet curves, outside CI
 # -----------------------------------------------------------------------------

@@ -8,9 +8,12 @@
 
 .param tramp      = 1u
 .param vddd_delay = 0
+.param hold       = 0
+.param released   = 1
 .csparam ramp_end = {tramp}
 .csparam vddd_on  = {vddd_delay}
-.csparam run_end  = {max(tramp, vddd_delay + 1u) + 20u}
+.csparam settle_from = {tramp + hold}
+.csparam run_end  = {max(tramp + hold, vddd_delay + 1u) + 20u}
 
 * ----------------------------------------------------------------------------
 * Supplies and pins
@@ -18,10 +21,11 @@
 * Every node starts at zero with VDDA, which ramps in tramp. VDDD is up
 * from the start and holds the ramp in reset, as the sequencer does. make
 * crossings also runs a 100 us ramp, and VDDD rising 100 us after VDDA
-* (vddd_delay), when the ramp clamp alone holds the ramp.
+* (vddd_delay), when the ramp clamp alone holds the ramp. The dc values
+* serve the reference operating point only.
 
-VA   vdda   0 pwl(0 0 {tramp} {vdd})
-VD   vddd   0 pwl(0 {vddd_delay > 0 ? 0 : vddd} {max(vddd_delay, 1n)} {vddd_delay > 0 ? 0 : vddd}
+VA   vdda   0 dc {vdd} pwl(0 0 {tramp} {vdd})
+VD   vddd   0 dc {vddd} pwl(0 {vddd_delay > 0 ? 0 : vddd} {max(vddd_delay, 1n)} {vddd_delay > 0 ? 0 : vddd}
 +                 {max(vddd_delay, 1n) + 1u} {vddd})
 Vlo  code_0 0 0
 Rr   vddd   rst 1k
@@ -86,52 +90,128 @@ xr_mst d_mst sux_r tail_r  0 sg13_hv_nmos w=2u l=4u ng=1 m=1
 xr_msc d_msc sux_r ncas_r  0 sg13_hv_nmos w=1u l=4u ng=1 m=1
 xr_msm d_msm sux_r 0       0 sg13_hv_nmos w=0.3u l=10u ng=1 m=1
 
+* ----------------------------------------------------------------------------
+* Half-on hold
+* ----------------------------------------------------------------------------
+* With hold > 0, 1 mS of bench conductance ties vbp to a buffered copy of
+* the gate of a replica of the Q1 branch source (MSA1 and MSA2, 5u/45u
+* each) that carries half the reference current. The core's branches then
+* run at about half their current from the start until hold after the VDDA
+* ramp, and settling is counted from that release. released = 0 keeps the
+* hold to the end, a core that stays at a wrong point, which must fail.
+* Ihold is set once the reference is known, and hold_on is low in the
+* operating point. The buffer keeps the OTA's output current out of the
+* replica.
+
+Vhold_on hold_on 0 dc 0 pwl(0 {hold > 0 ? 1 : 0} {tramp + hold} {hold > 0 ? 1 : 0}
++                         {tramp + hold + 10n} {released ? 0 : (hold > 0 ? 1 : 0)})
+Ihold    vhold   0 dc 0
+xh1      vhold   vhold vdda vdda sg13_hv_pmos w=5u l=45u ng=1 m=1
+xh2      vhold   vhold vdda vdda sg13_hv_pmos w=5u l=45u ng=1 m=1
+Ehold    vforce  0 vhold 0 1
+Bhold    xdut.xafe.vbp vforce i = 1m * v(hold_on) * v(xdut.xafe.vbp, vforce)
+
 * corner temperature, read back by the control block
 Btemp tcorner 0 v = temper
 Rtemp tcorner 0 1meg
 
 .save v(xdut.xafe.xafe.ramp) v(tcorner) v(xdut.xafe.xafe.xcore.nb) v(xdut.xafe.xafe.xcore.nc) i(vreplica)
+.save v(xdut.xafe.xafe.xcore.na)
 .save @q.xdut.xafe.xafe.xcore.xq1.qnpn13g2[ic] @q.xdut.xafe.xafe.xcore.xq1.qnpn13g2[ib]
 .save i(vr_msi) i(vr_msv) i(vr_msf) i(vr_mst) i(vr_msc) i(vr_msm)
 
 .control
 set num_threads=1
+
+* ----------------------------------------------------------------------------
+* Reference
+* ----------------------------------------------------------------------------
+* The operating point of this run shares its mismatch draw with the power-up.
+* A shunt of 1e11 ohm on every node finds the PTAT point from zero where a
+* plain operating point can fail at 125 C, and is then set back off. It
+* raises the reference by about 0.05 % at tt against a plain operating point.
+*
+* A failed operating point falls back on a transient one, which can end at
+* zero current, so the reference must agree loosely with NF*kT/q*ln 8/R, R
+* from the replica string, and the OTA must balance. The core's and the
+* replica's own mismatch give 5.7 % sigma against the model, so 30 % is
+* allowed, and the balance may take about 5 sigma of the 0.31 mV offset.
+
+set i_ref = 0
+set ref_model_pct = -100
+set ref_balance_mv = 1000
+option rshunt=1e11
+op
+let i_op  = @q.xdut.xafe.xafe.xcore.xq1.qnpn13g2[ic] + @q.xdut.xafe.xafe.xcore.xq1.qnpn13g2[ib]
+let t_op  = v(tcorner)
+let nf_op = 1.018 * (1 + 0.00015 * (t_op - 27))
+let r_op  = (v(xdut.xafe.xafe.xcore.nb) - v(xdut.xafe.xafe.xcore.nc)) / i(vreplica)
+let model_op = nf_op * 1.380649e-23 * (t_op + 273.15) / 1.602176634e-19 * ln(8) / r_op
+let model_pct_op = 100 * (i_op / model_op - 1)
+let balance_op = 1e3 * (v(xdut.xafe.xafe.xcore.na) - v(xdut.xafe.xafe.xcore.nb))
+set i_ref = "$&i_op"
+set ref_model_pct = "$&model_pct_op"
+set ref_balance_mv = "$&balance_op"
+option rshunt=1e30
+
+let half_ref = $i_ref / 2
+alter ihold dc = $&half_ref
+
 tran 5n $&run_end 0 20n uic
 
 * ----------------------------------------------------------------------------
 * Settling
 * ----------------------------------------------------------------------------
-* startup_us is the last exit from 1 % of the final Q1 branch current,
-* counted from the end of the VDDA ramp. The ramp node must stay below the
-* 1.6 V junction limit while VDDD is down.
+* startup_us is the last exit of the Q1 branch current from 1 % of the
+* reference, counted from the end of the VDDA ramp (or of the hold). A
+* current still outside at the end has not settled. The ramp node must stay
+* below the 1.6 V junction limit while VDDD is down.
 
+let i_ref   = $i_ref
 let i_core  = @q.xdut.xafe.xafe.xcore.xq1.qnpn13g2[ic] + @q.xdut.xafe.xafe.xcore.xq1.qnpn13g2[ib]
 * every device that sux drives injects into the core or its bias lines
 let i_start = abs(i(vr_msi)) + abs(i(vr_msv)) + abs(i(vr_msf))
 let i_start = i_start + abs(i(vr_mst)) + abs(i(vr_msc)) + abs(i(vr_msm))
 let last    = length(i_core) - 1
 let i_final = i_core[last]
-let error   = abs(i_core / i_final - 1)
-meas tran t_last when error=0.01 fall=last
-let settle_us = (t_last - ramp_end) * 1e6
+
+let settled = 0
+let settle_us = 1000
+if i_ref > 0
+  let error   = abs(i_core / i_ref - 1)
+  let outside = error gt 0.01
+  let exit    = vecmax(outside * vector(length(error)))
+  if exit < last
+    let step  = error[exit] - error[exit + 1]
+    let t_out = time[exit] + (time[exit + 1] - time[exit]) * (error[exit] - 0.01) / step
+    let settle_us = (t_out - settle_from) * 1e6
+    let settled = 1
+  end
+end
 
 * ----------------------------------------------------------------------------
-* Final state against the model
+* Final state against the reference
 * ----------------------------------------------------------------------------
-* nf and its temperature coefficient are those of the npn13G2 card.
-
-let temp_c     = v(tcorner)[last]
-let nf         = 1.018 * (1 + 0.00015 * (temp_c - 27))
-let thermal_v  = 1.380649e-23 * (temp_c + 273.15) / 1.602176634e-19
-let resistance = (v(xdut.xafe.xafe.xcore.nb)[last] - v(xdut.xafe.xafe.xcore.nc)[last]) / i(vreplica)[last]
-let i_target   = nf * thermal_v * ln(8) / resistance
-let final_error_pct  = 100 * (i_final / i_target - 1)
-let start_branch_pct = 100 * i_start[last] / i_final
-let i_core_ua  = i_final * 1e6
-
-* A core that ends off its PTAT point, or whose start-up branch still
+* A core that ends off its reference, or whose start-up branch still
 * conducts, has not started however flat its current is.
+
+let ref_model_pct    = $ref_model_pct
+let ref_balance_mv   = $ref_balance_mv
+let final_error_pct  = 100 * (i_final / max(i_ref, 1e-15) - 1)
+let start_branch_pct = 100 * i_start[last] / i_final
+let i_core_ua = i_final * 1e6
+let i_ref_ua  = i_ref * 1e6
+
 let startup_us = settle_us
+if settled = 0
+  let startup_us = 1000
+end
+if abs(ref_model_pct) > 30
+  let startup_us = 1000
+end
+if abs(ref_balance_mv) > 1.5
+  let startup_us = 1000
+end
 if abs(final_error_pct) > 2
   let startup_us = 1000
 end
@@ -139,13 +219,24 @@ if start_branch_pct > 0.05
   let startup_us = 1000
 end
 
+echo "i_ref_ua = $&i_ref_ua"
+echo "ref_model_pct = $&ref_model_pct"
+echo "ref_balance_mv = $&ref_balance_mv"
 echo "i_core_ua = $&i_core_ua"
 echo "final_error_pct = $&final_error_pct"
 echo "start_branch_pct = $&start_branch_pct"
 echo "settle_us = $&settle_us"
+
+* The same settling against the run's own end, printed only to show what
+* that older reference would pass; it gates nothing.
+let error_end = abs(i_core / i_final - 1)
+let exit_end  = vecmax((error_end gt 0.01) * vector(length(error_end)))
+let own_end_settle_us = (time[exit_end] - settle_from) * 1e6
+echo "own_end_settle_us = $&own_end_settle_us"
 let unpowered = time lt vddd_on
 let ramp_unpowered_v = vecmax(v(xdut.xafe.xafe.ramp) * unpowered)
 echo "ramp_unpowered_v = $&ramp_unpowered_v"
 echo "startup_us = $&startup_us"
+rusage time
 .endc
 .end
