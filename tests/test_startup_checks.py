@@ -8,7 +8,7 @@ from wurl_ramp import startup_checks
 from wurl_ramp.measure import MeasureError
 
 STARTUP = ("i_ref_ua = 1.0097\nref_model_pct = 0.6\nref_balance_mv = -0.006\nfinal_error_pct = -0.05\n"
-           "start_branch_pct = 3.9e-06\nstartup_us = {value}\nTotal analysis time (seconds) = 5.25\n")
+           "start_branch_pct = 3.9e-06\nown_end_settle_us = 2.3\nstartup_us = {value}\nTotal analysis time (seconds) = 5.25\n")
 
 
 def run(tmp_path, folder, bench, name, text):

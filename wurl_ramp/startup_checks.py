@@ -114,18 +114,20 @@ def half_on(output, released, held, corners, limit):
     """A core released from half its current must meet the row; one held
     there must miss it."""
     lines = ["# Start-up from half current", "",
-             f"A released core passes at startup_us of at most {limit:g} us; a held core must miss it.", ""]
+             f"A released core passes at startup_us of at most {limit:g} us; a held core must miss it.",
+             "The last column settles against the run's own end instead of the reference, and gates nothing.", ""]
     failed = []
+    head = [STARTUP_HEAD[0] + " Against own end, us |", STARTUP_HEAD[1] + "---|"]
     for title, folder, must_pass in (("Released", released, True), ("Held to the end", held, False)):
-        lines += [f"## {title}", ""] + STARTUP_HEAD
+        lines += [f"## {title}", ""] + head
         for corner in corners:
             for run in run_folders(folder, "startup", corner):
-                figures, reason = read_run(run, STARTUP_FIGURES)
+                figures, reason = read_run(run, STARTUP_FIGURES + ("own_end_settle_us",))
                 if figures is None:
                     failed.append(f"{run}: no figure ({reason})")
-                    lines.append(f"| {run.name} | no figure | | | | | | |")
+                    lines.append(f"| {run.name} | no figure | | | | | | | |")
                     continue
-                lines.append(startup_row(run.name, figures))
+                lines.append(startup_row(run.name, figures) + f" {figures['own_end_settle_us']:.3f} |")
                 if (figures["startup_us"] <= limit) != must_pass:
                     failed.append(f"{run}: startup_us {figures['startup_us']:g}, "
                                   f"expected to {'meet' if must_pass else 'miss'} the row")
