@@ -198,18 +198,19 @@ startup-half-on: views
 	$(PYTHON) -m wurl_ramp.startup_checks half-on $(STARTUP_OUT)/half_on.md --corners $(STARTUP_RUNS) \
 	    --released $(STARTUP_OUT)/half_on --held $(STARTUP_OUT)/held
 
-# About 30 CPU-minutes a run, nine runs
+# Both supply orders go in one call, so its six long runs share
+# POWER_UP_JOBS.
+POWER_UP_JOBS ?= 2
+
 power-up: views
 	@mkdir -p $(STARTUP_OUT)
 	-$(CROSSING) conversion --corner $(STARTUP_RUNS) \
 	    --out $(STARTUP_OUT)/steady > $(STARTUP_OUT)/steady.log 2>&1
-	-$(CROSSING) power_up --corner $(STARTUP_RUNS) \
-	    --out $(STARTUP_OUT)/power_up > $(STARTUP_OUT)/power_up.log 2>&1
-	-$(CROSSING) power_up --corner $(STARTUP_RUNS) --at vddd_delay=100u \
-	    --out $(STARTUP_OUT)/power_up_vddd_late > $(STARTUP_OUT)/power_up_vddd_late.log 2>&1
+	-signoff sim crossings/crossings.toml -j $(POWER_UP_JOBS) power_up --corner $(STARTUP_RUNS) \
+	    --at vddd_delay=0,100u --out $(STARTUP_OUT)/power_up > $(STARTUP_OUT)/power_up.log 2>&1
 	$(PYTHON) -m wurl_ramp.startup_checks power-up $(STARTUP_OUT)/power_up.md --corners $(STARTUP_RUNS) \
-	    --steady $(STARTUP_OUT)/steady "VDDD first=$(STARTUP_OUT)/power_up" \
-	    "VDDD 100 us after VDDA=$(STARTUP_OUT)/power_up_vddd_late"
+	    --steady $(STARTUP_OUT)/steady --runs $(STARTUP_OUT)/power_up \
+	    "VDDD first=vddd_delay_0.0" "VDDD 100 us after VDDA=vddd_delay_100u"
 
 # -----------------------------------------------------------------------------
 # Datasheet curves, outside CI

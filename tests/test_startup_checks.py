@@ -86,19 +86,28 @@ POWER_UP = ("conversion 1: release 107.1 us, trip 126.1 us, count {first}, expec
                                                    (1213, 0, 1), (1215, 1, 1)])
 def test_first_reading_against_the_steady_count(tmp_path, first, bad, failures):
     run(tmp_path, "steady", "conversion", "ss_cold", "count = 1215\ncount_error_lsb = 0\n")
-    run(tmp_path, "up", "power_up", "ss_cold", POWER_UP.format(first=first, bad=bad))
-    lines, failed = startup_checks.power_up(None, [("VDDD first", tmp_path / "up")], tmp_path / "steady",
-                                            ["ss_cold"], 1.0)
+    run(tmp_path, "up", "power_up", "ss_cold_vddd_delay_0.0", POWER_UP.format(first=first, bad=bad))
+    lines, failed = startup_checks.power_up(None, tmp_path / "up", [("VDDD first", "vddd_delay_0.0")],
+                                            tmp_path / "steady", ["ss_cold"], 1.0)
     assert len(failed) == failures
     assert any(line.startswith("- ss_cold, conversion 1:") for line in lines)
 
 
 def test_power_up_without_steady_run_fails(tmp_path):
-    run(tmp_path, "up", "power_up", "ss_cold", POWER_UP.format(first=1215, bad=0))
+    run(tmp_path, "up", "power_up", "ss_cold_vddd_delay_0.0", POWER_UP.format(first=1215, bad=0))
     (tmp_path / "steady").mkdir()
-    _, failed = startup_checks.power_up(None, [("VDDD first", tmp_path / "up")], tmp_path / "steady",
-                                        ["ss_cold"], 1.0)
+    _, failed = startup_checks.power_up(None, tmp_path / "up", [("VDDD first", "vddd_delay_0.0")],
+                                        tmp_path / "steady", ["ss_cold"], 1.0)
     assert len(failed) == 2
+
+
+def test_missing_supply_order_fails(tmp_path):
+    run(tmp_path, "steady", "conversion", "ss_cold", "count = 1215\ncount_error_lsb = 0\n")
+    run(tmp_path, "up", "power_up", "ss_cold_vddd_delay_0.0", POWER_UP.format(first=1215, bad=0))
+    _, failed = startup_checks.power_up(None, tmp_path / "up",
+                                        [("VDDD first", "vddd_delay_0.0"), ("VDDD late", "vddd_delay_100u")],
+                                        tmp_path / "steady", ["ss_cold"], 1.0)
+    assert len(failed) == 1 and "ss_cold_vddd_delay_100u" in failed[0]
 
 
 def test_bad_pair_fails():

@@ -35,12 +35,14 @@ def row_max(name, limits=LIMITS):
 # Runs
 # ----------------------------------------------------------------------------
 
-def run_folders(folder, bench, corner, samples=0):
+def run_folders(folder, bench, corner, samples=0, at=""):
     """The run folders that one corner must have left: the nominal run and
     samples 1 to N. A run made with --at carries its values after the corner's
-    name, so exactly one such folder must exist. Missing ones come back as
-    paths that do not exist."""
+    name, so exactly one such folder must exist, or the one named by `at`.
+    Missing ones come back as paths that do not exist."""
     base = Path(folder) / "spec" / bench
+    if at:
+        return [base / f"{corner}_{at}"]
     if samples:
         names = [corner] + [f"{corner}_sample_{k}" for k in range(1, samples + 1)]
         return [base / name for name in names]
@@ -135,9 +137,10 @@ def half_on(output, released, held, corners, limit):
     return lines, failed
 
 
-def power_up(output, runs, steady, corners, limit_lsb):
+def power_up(output, folder, runs, steady, corners, limit_lsb):
     """Every conversion after a slow power-up must count its trip time, and
-    the first must agree with a steady conversion."""
+    the first must agree with a steady conversion. `runs` pairs each supply
+    order's title with the --at values that name its run folders."""
     lines = ["# Conversions through a 100 us VDDA ramp", "",
              f"Each conversion must count its trip time within {limit_lsb:g} LSB, and the first after the hold",
              f"must be within {limit_lsb:g} LSB of the conversion bench at the same corner.", ""]
@@ -157,14 +160,14 @@ def power_up(output, runs, steady, corners, limit_lsb):
                 failed.append(f"{run}: steady count_error_lsb {figures['count_error_lsb']:g}")
     lines.append("")
 
-    for label, folder in runs:
+    for label, at in runs:
         lines += [f"## {label}", "",
                   "| Corner | rst_n after supplies, us | Conversions | Bad | Worst count against trip, LSB | "
                   "First count | Steady count | Last count | ngspice s |",
                   "|---|---|---|---|---|---|---|---|---|"]
         details = []
         for corner in corners:
-            for run in run_folders(folder, "power_up", corner):
+            for run in run_folders(folder, "power_up", corner, at=at):
                 figures, reason = read_run(run, POWER_UP_FIGURES)
                 if figures is None:
                     failed.append(f"{run}: no figure ({reason})")
@@ -222,8 +225,9 @@ def main(argv=None):
     powered = commands.add_parser("power-up")
     powered.add_argument("output")
     powered.add_argument("--steady", required=True)
+    powered.add_argument("--runs", required=True)
     powered.add_argument("--corners", required=True)
-    powered.add_argument("runs", nargs="+", help="LABEL=FOLDER")
+    powered.add_argument("orders", nargs="+", help="LABEL=AT, AT as in the run folder's name")
     args = parser.parse_args(argv)
 
     if args.command == "samples":
@@ -235,7 +239,8 @@ def main(argv=None):
         lines, failed = half_on(args.output, args.released, args.held, corners, row_max("startup"))
     else:
         corners = args.corners.split(",")
-        lines, failed = power_up(args.output, pairs(args.runs), args.steady, corners, row_max("conversion"))
+        lines, failed = power_up(args.output, args.runs, pairs(args.orders), args.steady, corners,
+                                 row_max("conversion"))
     write(args.output, lines, failed)
     return 1 if failed else 0
 
