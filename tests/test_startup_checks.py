@@ -11,10 +11,12 @@ STARTUP = ("i_ref_ua = 1.0097\nref_model_pct = 0.6\nref_balance_mv = -0.006\nfin
            "start_branch_pct = 3.9e-06\nown_end_settle_us = 2.3\nstartup_us = {value}\nTotal analysis time (seconds) = 5.25\n")
 
 
-def run(tmp_path, folder, bench, name, text):
+def run(tmp_path, folder, bench, name, text, post=None):
     path = tmp_path / folder / "spec" / bench / name
     path.mkdir(parents=True)
     (path / "run.log").write_text(text)
+    if post is not None:
+        (path / "post.log").write_text(post)
 
 
 def sampled(tmp_path, values):
@@ -80,21 +82,31 @@ def test_held_run_without_figure_fails(tmp_path):
 POWER_UP = ("conversion 1: release 107.1 us, trip 126.1 us, count {first}, expected {first}, flags none\n"
             "rstn_after_supplies_us = 5.0\nconversions = 2\nstill_running = 0\nbad_conversions = {bad}\n"
             "count_error_lsb = 0\nfirst_release_us = 107.1\nfirst_count = {first}\nlast_count = 1215\n")
+DECK = "rstn_at_us = 105\nTotal analysis time (seconds) = 1800.5\n"
 
 
 @pytest.mark.parametrize("first, bad, failures", [(1215, 0, 0), (1216, 0, 0), (1217, 0, 1), (1214, 0, 0),
                                                    (1213, 0, 1), (1215, 1, 1)])
 def test_first_reading_against_the_steady_count(tmp_path, first, bad, failures):
     run(tmp_path, "steady", "conversion", "ss_cold", "count = 1215\ncount_error_lsb = 0\n")
-    run(tmp_path, "up", "power_up", "ss_cold_vddd_delay_0.0", POWER_UP.format(first=first, bad=bad))
+    run(tmp_path, "up", "power_up", "ss_cold_vddd_delay_0.0", DECK, POWER_UP.format(first=first, bad=bad))
     lines, failed = startup_checks.power_up(None, tmp_path / "up", [("VDDD first", "vddd_delay_0.0")],
                                             tmp_path / "steady", ["ss_cold"], 1.0)
     assert len(failed) == failures
     assert any(line.startswith("- ss_cold, conversion 1:") for line in lines)
+    assert any("| 1800.5 |" in line for line in lines)
+
+
+def test_power_up_without_its_script_output_fails(tmp_path):
+    run(tmp_path, "steady", "conversion", "ss_cold", "count = 1215\ncount_error_lsb = 0\n")
+    run(tmp_path, "up", "power_up", "ss_cold_vddd_delay_0.0", DECK)
+    _, failed = startup_checks.power_up(None, tmp_path / "up", [("VDDD first", "vddd_delay_0.0")],
+                                        tmp_path / "steady", ["ss_cold"], 1.0)
+    assert len(failed) == 1 and "no figure" in failed[0]
 
 
 def test_power_up_without_steady_run_fails(tmp_path):
-    run(tmp_path, "up", "power_up", "ss_cold_vddd_delay_0.0", POWER_UP.format(first=1215, bad=0))
+    run(tmp_path, "up", "power_up", "ss_cold_vddd_delay_0.0", DECK, POWER_UP.format(first=1215, bad=0))
     (tmp_path / "steady").mkdir()
     _, failed = startup_checks.power_up(None, tmp_path / "up", [("VDDD first", "vddd_delay_0.0")],
                                         tmp_path / "steady", ["ss_cold"], 1.0)
@@ -103,7 +115,7 @@ def test_power_up_without_steady_run_fails(tmp_path):
 
 def test_missing_supply_order_fails(tmp_path):
     run(tmp_path, "steady", "conversion", "ss_cold", "count = 1215\ncount_error_lsb = 0\n")
-    run(tmp_path, "up", "power_up", "ss_cold_vddd_delay_0.0", POWER_UP.format(first=1215, bad=0))
+    run(tmp_path, "up", "power_up", "ss_cold_vddd_delay_0.0", DECK, POWER_UP.format(first=1215, bad=0))
     _, failed = startup_checks.power_up(None, tmp_path / "up",
                                         [("VDDD first", "vddd_delay_0.0"), ("VDDD late", "vddd_delay_100u")],
                                         tmp_path / "steady", ["ss_cold"], 1.0)

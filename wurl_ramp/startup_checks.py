@@ -55,14 +55,24 @@ def run_folders(folder, bench, corner, samples=0, at=""):
     return found or [exact]
 
 
+def logs(folder):
+    """The deck's log, and the post script's where the bench has one."""
+    post = Path(folder) / "post.log"
+    return [Path(folder) / "run.log"] + ([post] if post.is_file() else [])
+
+
 def read_run(folder, names):
     """Figures of one run and its ngspice analysis time, or the reason it gave none."""
-    log = Path(folder) / "run.log"
+    figures = {}
     try:
-        figures = log_figures(log, names)
+        for log in logs(folder):
+            figures.update(log_figures(log, ()))
     except MeasureError as error:
         return None, str(error)
-    times = ANALYSIS_TIME.findall(log.read_text(errors="replace"))
+    missing = [name for name in names if name not in figures]
+    if missing:
+        return None, f"{folder} has no {', '.join(missing)}"
+    times = ANALYSIS_TIME.findall((Path(folder) / "run.log").read_text(errors="replace"))
     figures["cpu_s"] = sum(float(value) for value in times) if times else None
     return figures, ""
 
@@ -178,7 +188,7 @@ def power_up(output, folder, runs, steady, corners, limit_lsb):
                     f"| {corner} | {figures['rstn_after_supplies_us']:.2f} | {figures['conversions']:.0f} | "
                     f"{figures['bad_conversions']:.0f} | {figures['count_error_lsb']:.0f} | {figures['first_count']:.0f} | "
                     f"{'none' if reference is None else f'{reference:.0f}'} | {figures['last_count']:.0f} | {cpu(figures)} |")
-                text = (run / "run.log").read_text(errors="replace")
+                text = (run / "post.log").read_text(errors="replace")
                 details += [f"{corner}, {line}" for line in text.splitlines() if line.startswith("conversion ")]
                 if figures["bad_conversions"] > 0:
                     failed.append(f"{run}: {figures['bad_conversions']:.0f} conversions off their trip time or flagged")
