@@ -204,7 +204,7 @@ POWER_UP_JOBS ?= 2
 
 power-up: views
 	@mkdir -p $(STARTUP_OUT)
-	-$(CROSSING) conversion --corner $(STARTUP_RUNS) \
+	-$(CROSSING) conversion --corner $(STARTUP_RUNS) --at start_at=40.4u \
 	    --out $(STARTUP_OUT)/steady > $(STARTUP_OUT)/steady.log 2>&1
 	-signoff sim crossings/crossings.toml -j $(POWER_UP_JOBS) power_up --corner $(STARTUP_RUNS) \
 	    --at vddd_delay=0,100u --out $(STARTUP_OUT)/power_up > $(STARTUP_OUT)/power_up.log 2>&1

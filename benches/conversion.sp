@@ -12,8 +12,15 @@
 * The run starts from the operating point with VDDA long settled, so rst_n
 * may rise at 0.2 us. start comes after the 2 us hold, and the run ends once
 * done has risen. The start-up bench covers the supply ramp.
+*
+* The ramp has not quite settled from the operating point by 2.4 us. A start
+* at 40.4 us (start_at) reads about 0.5 mV less pedestal and one count more
+* at tt, as the conversions after a slow power-up do, so make power-up takes
+* its steady counts from there.
 
-.param code = 16
+.param code     = 16
+.param start_at = 2.4u
+.csparam run_end = {start_at + 21.6u}
 
 VA     vdda    0 {vdd}
 VD     vddd    0 {vddd}
@@ -22,7 +29,7 @@ Rclk   clk_s   clk 500
 xw_clk clk     0 cparasitic c=40f
 Vrstn  rstn_s  0 pwl(0 0 0.2u 0 0.2002u {vddd})
 Rrstn  rstn_s  rst_n 1k
-Vstart start_s 0 pwl(0 0 2.4u 0 2.4002u {vddd} 2.9u {vddd} 2.9002u 0)
+Vstart start_s 0 pwl(0 0 {start_at} 0 {start_at + 0.2n} {vddd} {start_at + 0.5u} {vddd} {start_at + 0.5u + 0.2n} 0)
 Rstart start_s start 1k
 Vt0    code_0  0 {vddd * (floor(code / 1)  - 2 * floor(code / 2))}
 Vt1    code_1  0 {vddd * (floor(code / 2)  - 2 * floor(code / 4))}
@@ -58,7 +65,7 @@ save v(vddd) v(start) v(done) v(overflow) v(early_trip) v(xmacro.ramp_rst_x) v(x
 
 * done rails at VDDD, which is 1.08 V or more at every corner
 stop when v(done) > 1.0
-tran 10n 24u
+tran 10n $&run_end
 
 * ----------------------------------------------------------------------------
 * Release, trip and count

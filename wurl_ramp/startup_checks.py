@@ -153,7 +153,7 @@ def power_up(output, folder, runs, steady, corners, limit_lsb):
     order's title with the --at values that name its run folders."""
     lines = ["# Conversions through a 100 us VDDA ramp", "",
              f"Each conversion must count its trip time within {limit_lsb:g} LSB, and the first after the hold",
-             f"must be within {limit_lsb:g} LSB of the conversion bench at the same corner.", ""]
+             f"must be within {limit_lsb:g} LSB of the conversion bench at the same corner, started at 40.4 us.", ""]
     failed = []
     steady_counts = {}
     lines += ["## Steady conversions", "", "| Corner | Count | Count against trip, LSB | ngspice s |", "|---|---|---|---|"]
