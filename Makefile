@@ -199,7 +199,7 @@ startup-half-on: views
 	    --released $(STARTUP_OUT)/half_on --held $(STARTUP_OUT)/held
 
 # Both supply orders go in one call, so its six long runs share
-# POWER_UP_JOBS.
+# POWER_UP_JOBS. They took 21 to 43 CPU-minutes each, 185 in all.
 POWER_UP_JOBS ?= 2
 
 power-up: views
