@@ -181,6 +181,50 @@ model-samples: views
 	set -o pipefail; $(PYTHON) -m wurl_ramp.sample_table build/model_samples/run model tt $(MODEL_FIGURES) \
 	    | tee build/model_samples/table.txt
 
+# Start-up over 16 mismatch samples at ss_cold and ff_hot, the core released
+# from half its current and held there, and conversions with a start every
+# 2 us through a 100 us VDDA ramp in both supply orders, against the
+# conversion bench. Each target writes its table into build/startup/, failed
+# runs listed, and fails when a run does. signoff's own status is ignored,
+# because the table lists every run that gave no figure.
+
+STARTUP_OUT  := build/startup
+STARTUP_RUNS := tt,ss_cold,ff_hot
+
+.PHONY: startup-samples startup-half-on power-up
+
+startup-samples: views
+	@mkdir -p $(STARTUP_OUT)
+	-signoff sim signoff/wurl_ramp.toml startup --corner ss_cold --samples 16 -j 2 \
+	    --out $(STARTUP_OUT)/samples_ss_cold > $(STARTUP_OUT)/samples_ss_cold.log 2>&1
+	-signoff sim signoff/wurl_ramp.toml startup --corner ff_hot --samples 16 -j 2 \
+	    --out $(STARTUP_OUT)/samples_ff_hot > $(STARTUP_OUT)/samples_ff_hot.log 2>&1
+	$(PYTHON) -m wurl_ramp.startup_checks samples $(STARTUP_OUT)/samples.md --samples 16 \
+	    ss_cold=$(STARTUP_OUT)/samples_ss_cold ff_hot=$(STARTUP_OUT)/samples_ff_hot
+
+startup-half-on: views
+	@mkdir -p $(STARTUP_OUT)
+	-$(CROSSING) startup --corner $(STARTUP_RUNS) --at hold=10u \
+	    --out $(STARTUP_OUT)/half_on > $(STARTUP_OUT)/half_on.log 2>&1
+	-$(CROSSING) startup --corner $(STARTUP_RUNS) --at hold=10u --at released=0 \
+	    --out $(STARTUP_OUT)/held > $(STARTUP_OUT)/held.log 2>&1
+	$(PYTHON) -m wurl_ramp.startup_checks half-on $(STARTUP_OUT)/half_on.md --corners $(STARTUP_RUNS) \
+	    --released $(STARTUP_OUT)/half_on --held $(STARTUP_OUT)/held
+
+# Both supply orders go in one call, so its six long runs share
+# POWER_UP_JOBS. They took 21 to 43 CPU-minutes each, 185 in all.
+POWER_UP_JOBS ?= 2
+
+power-up: views
+	@mkdir -p $(STARTUP_OUT)
+	-$(CROSSING) conversion --corner $(STARTUP_RUNS) --at start_at=40.4u \
+	    --out $(STARTUP_OUT)/steady > $(STARTUP_OUT)/steady.log 2>&1
+	-signoff sim crossings/crossings.toml -j $(POWER_UP_JOBS) power_up --corner $(STARTUP_RUNS) \
+	    --at vddd_delay=0,100u --out $(STARTUP_OUT)/power_up > $(STARTUP_OUT)/power_up.log 2>&1
+	$(PYTHON) -m wurl_ramp.startup_checks power-up $(STARTUP_OUT)/power_up.md --corners $(STARTUP_RUNS) \
+	    --steady $(STARTUP_OUT)/steady --runs $(STARTUP_OUT)/power_up \
+	    "VDDD first=vddd_delay_0.0" "VDDD 100 us after VDDA=vddd_delay_100u"
+
 # -----------------------------------------------------------------------------
 # Datasheet curves, outside CI
 # -----------------------------------------------------------------------------
@@ -194,7 +238,7 @@ CURVE_RUN ?= runs of make curves on commit $(shell git rev-parse --short HEAD)
 build/curves/conversion_wave.sp: benches/conversion.sp
 	@mkdir -p build/curves
 	sed -e '/^stop when v(done) > 1.0$$/i save v(xmacro.xafe.xafe.vbe)' \
-	    -e '/^tran 10n 24u$$/a wrdata conversion_wave.txt v(xmacro.xafe.xafe.ramp) v(xmacro.xafe.xafe.vbe) v(xmacro.cmp_i) v(xmacro.ramp_rst_x) v(vddd) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10)' \
+	    -e '/^tran 10n \$$&run_end$$/a wrdata conversion_wave.txt v(xmacro.xafe.xafe.ramp) v(xmacro.xafe.xafe.vbe) v(xmacro.cmp_i) v(xmacro.ramp_rst_x) v(vddd) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10)' \
 	    $< > $@
 	@grep -q '^wrdata conversion_wave.txt' $@ || { echo "conversion.sp has no tran line to follow"; rm -f $@; exit 1; }
 

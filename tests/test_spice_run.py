@@ -2,6 +2,8 @@
 # test_spice_run.py  -  run-log figures and command-bench decks
 # ============================================================================
 
+from pathlib import Path
+
 import pytest
 
 from wurl_ramp import spice_run
@@ -44,3 +46,13 @@ def test_run_folder_must_be_named(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(MeasureError):
         spice_run.run_folder()
+
+
+def test_conversion_deck_sets_code_and_temperature(tmp_path):
+    root = Path(__file__).resolve().parent.parent
+    vvp = root / "build" / "rtl" / "wurl_ramp_seq.vvp"
+    if not vvp.is_file():
+        pytest.fail(f"{vvp} is missing: run make rtl")
+    deck = spice_run.conversion_deck(root, "header.spice", "cells.spice", tmp_path, 7, -40)
+    assert ".param code = 7\n" in deck
+    assert ".control\noption temp = -40\n" in deck
