@@ -7,7 +7,8 @@ below take each block's shortest bench to the other corners that the
 specification's ranges allow, to the supply ramp and order, to eight ripple
 phases and to the model's safe-operating-area warnings. They ran once,
 outside CI, by ``make crossings`` (configuration ``crossings/crossings.toml``)
-on the design of commit d96df19, with the drawn PTAT core extracted and the
+on the design of commit d96df19 unless a section names another, with the
+drawn PTAT core extracted and the
 other leaves as schematics. No row is judged in these runs. The limits quoted
 below are those of the specification's rows and of the project's own rows,
 applied to the printed figures.
@@ -61,8 +62,29 @@ degrees of phase margin, and converts with the count matching the trip time.
 One case misses a row of the project's own: with ff transistors and wcs
 passives at 3.6 V the comparator's delay at -40 C is 42.0 ns against the
 40 ns of comparator_delay. Its spread over temperature, which is what enters
-the reading, stays at 4.6 ns against 20 ns. Its cause was not traced, and
-it is listed in ``signoff/pending``.
+the reading, stays at 4.6 ns against 20 ns.
+
+The comparator was reworked once estimated wire loads were put on its
+internal nets (design failures, section 19), and its delay bench ran again
+at each crossing corner (``signoff sim`` of comparator_delay at a9ff438,
+core extracted, other leaves from their schematics). The figures below
+replace the delay columns above. ss_hot and ff_cold give the ss_cold and
+ff_hot figures, because the bench sets both temperatures itself. Every
+corner meets both rows.
+
+=================  ==============  ========
+Corner             Delay, -40 /    Spread
+                   125 C
+=================  ==============  ========
+ff_hot_3v0         21.3 / 19.6 ns  1.7 ns
+sf                 25.1 / 22.6 ns  2.5 ns
+fs                 27.0 / 25.7 ns  1.3 ns
+ff_wcs_passives    35.4 / 35.0 ns  0.4 ns
+ss_bcs_passives    21.0 / 15.9 ns  5.1 ns
+=================  ==============  ========
+
+The other columns were not run again on the reworked comparator and the
+tied trim plates.
 
 3. Supply ramp and order
 ========================
@@ -220,12 +242,66 @@ operating point, "timestep too small"), so the bench stopped. Whether those
 two draws hold a circuit fault or only a start that the deck cannot find was
 not traced, and the case is listed in ``signoff/pending`` (model_samples_op).
 
-8. Not run
-==========
+8. Start-up over mismatch, half-on start and power-up
+====================================================
 
-The cases below belong to the plan's checks outside CI and were not run.
+The start-up bench takes its reference from an operating point of the same
+deck and mismatch draw, found with a 1e11 ohm node shunt that is then
+removed, and checks it loosely against NF·kT/q·ln 8/R (within 30 %) and
+against the OTA's balance (within 1.5 mV). startup_us is the last exit of
+the core's current from 1 % of that reference, and the run fails unless
+the current ends within 2 % of it and the start-up branch carries below
+0.05 % of it (design review DR8, DR17).
 
-- A start every 2 us through the whole circuit with the sequencer during a
-  100 us VDDA ramp (design review DR9). The startup bench above covers the
-  core and the ramp node, not the sequencer.
-- A half-on start-up variant (design review DR8).
+``make startup-samples`` ran the bench over 16 mismatch samples and the
+nominal draw at ss_cold and at ff_hot (commit 6a9f657, core extracted,
+4.6 CPU-minutes). Every run gave its figures and passed. The table below
+gives the range over the 17 runs of each corner.
+
+==================================  ==================  ==================
+Figure                              ss_cold             ff_hot
+==================================  ==================  ==================
+startup_us                          2.869 to 3.301 us   2.197 to 2.578 us
+Final current against reference     -0.089 to -0.065 %  -0.033 to -0.024 %
+Start-up branch                     below 2e-6 %        below 1.6e-3 %
+Reference against the formula       -9.6 to 9.0 %       -9.8 to 9.3 %
+OTA balance                         -0.56 to 0.42 mV    -0.64 to 0.44 mV
+==================================  ==================  ==================
+
+The spread of the reference against the formula, 5.3 % sigma, comes from
+the core's own mismatch and that of the replica string. Before this change
+the bench compared the current with the formula alone and gave 1000 us for
+such samples.
+
+``make startup-half-on`` holds the core's branches at half the reference
+current for 10 us after the VDDA ramp and then releases them, and runs the
+same start with the hold kept to the end (commit 6a9f657). Released, the
+core settles in 3.280, 3.451 and 3.331 us at tt, ss_cold and ff_hot. Held,
+it ends 49.9 % below the reference and reads 1000 us at every corner,
+where settling against the run's own end would have passed it.
+
+``make power-up`` runs the whole circuit with the sequencer in
+co-simulation while VDDA ramps to its corner's supply in 100 us, with a
+start pulse every 2 us from 1 us on, VDDD up from the start or rising 100 us
+after VDDA, and rst_n released 5 us after both supplies are in range (design
+review DR9). Each conversion's count is compared with its own trip time and
+with a conversion of the conversion bench started at 40.4 us. The runs below
+were made on branch startup at 3b8d637, whose front end was that of
+8b1aa63, before the comparator's rework and the plate ties (core extracted,
+185 CPU-minutes for the six runs).
+
+===========  ====================  ====================  =========
+Corner       Conversions, VDDD     Conversions, VDDD     Count
+             first                 100 us late
+===========  ====================  ====================  =========
+tt           3                     3                     689
+ss_cold      2                     2                     1225
+ff_hot       6                     6                     332
+===========  ====================  ====================  =========
+
+Every conversion counted its trip time to 0 LSB with no flag raised, and
+its count equalled the steady conversion's. rst_n came 5.03 us (VDDD
+first) and 5.10 us (VDDD late) after the supplies were in range. In that
+front end a conversion started 2.4 us after the operating point read 0.4 to
+0.6 mV of pedestal still settling, up to two counts at ss_cold, so the
+steady count is taken from a start at 40.4 us.

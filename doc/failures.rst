@@ -414,3 +414,30 @@ The block deck now starts with a node shunt of 1e11 ohm, which finds the
 same point as a transient power-up, and every one of those draws gives its
 figures (commit dc0bd6f). The shunt moved the ramp times of the samples by
 3.6 ns at most.
+
+21. Reset pedestal from floating trim plates
+============================================
+
+At ss_cold the pedestal was 0.41 mV at VDDD 1.08 V and 0.66 mV at 0.88 V,
+against the 0.1 mV and 0.05 mV change of design review DR5, although the
+steering pair carries the ramp's current during reset. The bottom plates of
+the off trim units floated. When the ramp was cleared from the clamp they
+went to about -0.6 V, and their recovery through their switches flowed
+through the reset switch, whose resistance follows its VDDD gate, and on
+across the release. A 0.15/1 um hv NMOS now ties each off plate to the
+ramp, and the pedestal is -0.076 mV, moving by 0.005 mV (signoff sim of
+the conversion bench at 0fca93e). At 1 um the ties added 3.9 ns to the worst
+ripple phase at ss_cold (0.191 K), so they are 0.45 um long, which keeps the
+pedestal and costs 1.1 ns (0.168 K, 16b2da6).
+
+22. Power-up table found no figures
+===================================
+
+The power-up table read each run's run.log, where the post script writes
+its conversions into post.log, so every power-up run would have shown no
+figure. The table reads both logs, and a test holds it. Its first full
+table then gave a first count of 1225 at ss_cold against 1223 from the
+conversion bench. Before the plate ties the conversion bench, which starts
+2.4 us after its operating point, read 0.4 to 0.6 mV of pedestal still
+settling from it, so the power-up is compared with a conversion started at
+40.4 us.
