@@ -8,10 +8,10 @@ specification's ranges allow, to the supply ramp and order, to eight ripple
 phases and to the model's safe-operating-area warnings. They ran once,
 outside CI, by ``make crossings`` (configuration ``crossings/crossings.toml``)
 on the design of commit d96df19 unless a section names another, with the
-drawn PTAT core extracted and the
-other leaves as schematics. No row is judged in these runs. The limits quoted
-below are those of the specification's rows and of the project's own rows,
-applied to the printed figures.
+drawn PTAT core extracted and the other leaves as schematics. No row is
+judged in these runs. The limits quoted below are those of the
+specification's rows and of the project's own rows, applied to the printed
+figures.
 
 1. Corners
 ==========
