@@ -135,7 +135,15 @@ their results are written up in WURL-RAMP crossings. `make curves` runs the
 model bench, the conversion at tt over temperature and one conversion with
 its waveforms written out, and redraws the datasheet's curves in `doc/` with
 `scripts/plot_curves.py`; it reads the ripple runs of `make crossings`, which
-must exist. `.ci/run` installs the
+must exist. `make model-samples` runs the model bench over 100 mismatch
+samples at tt and lists every sample in `build/model_samples/table.txt`.
+`make startup-samples` runs the start-up bench over 16 samples at ss_cold
+and ff_hot, `make startup-half-on` starts the core from half its current,
+and `make power-up` converts through a 100 µs VDDA ramp in both supply
+orders with the sequencer in co-simulation. Each writes its table into
+`build/`, lists every run that gave no figure, and fails when one did.
+Their results are written up in WURL-RAMP crossings, sections 7 and 8.
+`.ci/run` installs the
 Python packages, builds every view from source and calls `make test`. It fails
 on SIGNOFF FAIL and prints `signoff/pending` on every run.
 
