@@ -44,9 +44,10 @@ ptat_core      Q1 and eight Q2 units of npn13G2, rppd string, folded-cascode
 vbe_ref        cascoded copy of 0.5 µA into one diode-connected npn13G2,
                MIM decoupling on vbe
 ramp_gen       cascoded copy of 0.5 µA into C0 plus five binary MIM trim
-               units with hv NMOS bottom-plate switches, reset switch, clamp
+               units with hv NMOS bottom-plate switches and ties, reset
+               switch, clamp
 comparator     hv PMOS input pair on VDDA, hv NMOS common source with an lv
-               load on VDDD, lv output inverter
+               load on VDDD, three lv inverters
 wurl_ramp_seq  reset and input synchronisers, hold, reset and count phases,
                11-bit counter whose upper eight bits run on a gated clock
 =============  ==============================================================
@@ -55,7 +56,9 @@ The ramp generator steers its source current into a dump node while the ramp
 is held in reset, so the reset switch carries no current at the release and
 the ramp starts from a pedestal that does not depend on the switch's
 resistance. A half-size dummy switch on the inverted reset takes back the
-switch's charge. The trim switches are driven from VDDA through latch level
+switch's charge. While a trim bit is off, a small switch ties its units'
+bottom plates to the ramp, because a floating plate pulled below VSS would
+recover through the reset switch across the release. The trim switches are driven from VDDA through latch level
 shifters with no static current, so their resistance does not follow VDDD
 ripple. A clamp holds the ramp near 1.4 V after an overflow or while VDDD is
 absent.
@@ -466,7 +469,10 @@ The figures of this datasheet hold under the conditions below.
    extraction of the core holds capacitance only, with no wire resistance.
 3. ngspice has no periodic noise analysis and its devices are silent in a
    transient, so the noise figure is an estimate from .noise runs of the
-   front end, integrated over one conversion.
+   front end, integrated over one conversion. The comparator's share is its
+   output noise at its own trip point, with every load in place, integrated
+   over the band of its transfer and referred to its input through its
+   low-frequency gain.
 4. The Verilog-A model leaves out the reset pedestal, the MIM capacitors'
    temperature coefficient and ramp leakage, so the trim figures of the
    model rows leave them out too. The agreement rows compare the model's
@@ -498,22 +504,12 @@ Start-up target                the plan's 2 µs is not reached (2.33 to
                                3.03 µs); the startup row's 5 µs is met
 untrimmed_spread (stretch)     32.5 K against ±5 K; the PTAT current's
                                mismatch sets it, and the trim takes it out
-noise (stretch)                0.126 K at ff_hot against 0.1 K
-Comparator delay, crossing     42.0 ns against the own row's 40 ns at ff
-                               transistors with wcs passives and 3.6 V, a
-                               corner outside sign-off; cause not traced
-Checks not run                 starts every 2 µs during a 100 µs VDDA ramp
-                               through the whole circuit (DR9), the half-on
-                               start-up variant (DR8)
-100 mismatch samples           98 reach 0.871 K after trim at most; in two
-                               the model bench's block deck found no
-                               operating point, not traced
-Reset pedestal                 DR5 asks for 0.1 mV and a change of 0.05 mV
-                               for a 0.2 V drop of VDDD; at ss_cold it is
-                               0.41 mV and moves by 0.25 mV (0.08 K)
+Trim range over mismatch       checked at tt only; at ff_hot three of 16
+                               draws pick the last code, 31
+Core matching layout           the rppd units are not interleaved with
+                               dummies, and the OTA's sinks and loads are not
+                               in common centroid
 Own rule check                 LU.b and the wide-metal spacing are judged by
                                the kit's DRC deck alone, with no own script
-Repeated conversion run        signoff runs the conversion at tt and 27 °C
-                               twice, once for each of two locked rows
 Sequencer LVS                  the flow's LVS target fails as installed
 =============================  ===============================================
