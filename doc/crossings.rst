@@ -222,25 +222,29 @@ hand at ss_cold and VDDD 1.08 V, gave about -0.18 mV at code 0 and
 ===============================
 
 Design review DR3 asks for a 100-sample run of the model bench, where CI runs
-16. It ran at tt (commit 2a58396, ``signoff sim`` of the model bench with
-``--samples 100``, core extracted, model). 98 samples gave figures, listed
-below.
+16. ``make model-samples`` ran it at tt (commit 0ee2497, core extracted,
+other leaves from their schematics, Verilog-A model fitted to each sample,
+153 CPU-minutes). Every one of the 100 samples gave its figures, samples 40
+and 45 among them, which found no operating point before the block deck
+took its node shunt (design failures, section 20). The table below sums
+them up.
 
-==================================  ==========================
-Figure                              100 samples (98 with figures)
-==================================  ==========================
-trim_error_k, worst                 0.871 K (sample 53)
-trim_error_k, best and mean         0.224 K and 0.465 K
-untrimmed_k, 3 sigma                29.4 K
-ota_offset_mv, sigma                0.376 mV
-==================================  ==========================
+==================================  ============================
+Figure                              100 samples
+==================================  ============================
+trim_error_k, worst                 0.861 K (sample 13)
+trim_error_k, mean and sigma        0.458 K and 0.150 K
+trim_error_corrected_k, worst       0.499 K (sample 95)
+trim_error_corrected_k, mean        0.250 K
+untrimmed_k, 3 sigma                30.0 K
+ota_offset_mv, sigma                0.373 mV
+First-insertion code                9 to 20
+==================================  ============================
 
-Every sample with figures meets the 1.5 K of the trim_error_mismatch row and
-the 1.0 K of its stretch. Samples 40 and 45 gave none: the block deck's
-operating point failed there (gmin and source stepping, then the transient
-operating point, "timestep too small"), so the bench stopped. Whether those
-two draws hold a circuit fault or only a start that the deck cannot find was
-not traced, and the case is listed in ``signoff/pending`` (model_samples_op).
+Every sample meets the 1.5 K of the trim_error_mismatch row and the 1.0 K of
+its stretch. With the fixed curvature correction every sample stays within
+the 0.5 K of the project's own stretch row, the worst by 0.6 mK. The
+sample's own table is ``build/model_samples/table.txt``.
 
 8. Start-up over mismatch, half-on start and power-up
 ====================================================

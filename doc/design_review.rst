@@ -46,7 +46,7 @@ and what covers it now. A bench or row named here is in
        of 504 um2. Insertion counts fitted over codes.
      - trim_error_mismatch row, model bench with 16 samples at tt, I_ramp
        from ramp_gen's own current in each sample; 100 samples outside CI
-       reach 0.871 K, two of them without figures (WURL-RAMP crossings,
+       reach 0.861 K, every one with its figures (WURL-RAMP crossings,
        section 7)
    * - DR4
      - The ripple target equalled the whole 0.2 K limit at 125 C.
@@ -418,6 +418,8 @@ extracted, as signoff simulates them.
      - The block deck starts with a 1e11 ohm node shunt (design failures,
        section 20). A sample that gives no figures fails the bench, and
        ``make model-samples`` runs the 100 samples and lists each one.
+       Every sample gave its figures, and the worst trim_error_k is
+       0.861 K (make model-samples at 0ee2497, model).
      - model rows; the crossings, section 7
    * - R3.6
      - The start-up check compared the core's current with a formula on a
