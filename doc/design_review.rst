@@ -88,10 +88,13 @@ and what covers it now. A bench or row named here is in
      - "Within 1 % of final" passes a core that never starts and one whose
        start-up never lets go.
      - serious
-     - startup_us is the last exit from 1 % of the final current, and the
-       bench prints 1000 us unless the current ends within 2 % of
-       NF kT/q ln 8 / R and the start-up branch carries below 0.05 %.
-     - startup row at every corner; the planted start-up fault
+     - startup_us is the last exit from 1 % of a reference taken from an
+       operating point of the same deck and draw, and the bench prints
+       1000 us unless the current ends within 2 % of it and the start-up
+       branch carries below 0.05 % (DR17 in section 6).
+     - startup row at every corner; the planted start-up fault; the
+       half-on start, released and held, outside CI (WURL-RAMP crossings,
+       section 8)
    * - DR9
      - A hold counted from rst_n did not cover a late VDDA, and an unbounded
        vbe capacitor outgrew the hold.
@@ -99,9 +102,9 @@ and what covers it now. A bench or row named here is in
      - rst_n must stay low until VDDA has been in range for 5 us; a 128-cycle
        hold; 1.0 to 1.5 pF on vbe.
      - conversion bench releases rst_n 6 us after VDDA; start-up with a
-       100 us VDDA ramp and with VDDD 100 us late, outside CI (WURL-RAMP
-       crossings); starts every 2 us through the whole circuit during the
-       ramp not run
+       100 us VDDA ramp and with VDDD 100 us late, and starts every 2 us
+       through the whole circuit during a 100 us VDDA ramp in both supply
+       orders, outside CI (WURL-RAMP crossings, sections 3 and 8)
    * - DR10
      - A start during the hold was dropped, and rst_n release was not
        synchronised.
