@@ -204,9 +204,13 @@ Commit                              1.08 V       0.88 V       Change
 8b1aa63, plates floating            0.410 mV     0.658 mV     0.248 mV
 0fca93e, ties 0.15/1 um             -0.076 mV    -0.081 mV    0.005 mV
 16b2da6, ties 0.15/0.45 um          -0.076 mV    -0.081 mV    0.005 mV
+6a9f657, with the new comparator    -0.093 mV    -0.099 mV    0.005 mV
 ==================================  ===========  ===========  ==========
 
-Both targets are met at 16b2da6. A floating plate went to about -0.6 V when
+Both targets are met at 16b2da6 and on the merged design of 6a9f657, whose
+1.08 V figure comes from the conversion bench at ss_cold of the crossings
+configuration, the same corner. The reworked comparator's input adds about
+0.02 mV, and the margin at 0.88 V is 1.4 uV. A floating plate went to about -0.6 V when
 the ramp was cleared from the clamp, and its recovery through its switch
 flowed through the reset switch and on across the release, so the pedestal
 followed the switch's VDDD-gated resistance. With the ties the steering pair
@@ -308,4 +312,7 @@ its count equalled the steady conversion's. rst_n came 5.03 us (VDDD
 first) and 5.10 us (VDDD late) after the supplies were in range. In that
 front end a conversion started 2.4 us after the operating point read 0.4 to
 0.6 mV of pedestal still settling, up to two counts at ss_cold, so the
-steady count is taken from a start at 40.4 us.
+steady count is taken from a start at 40.4 us. On the merged design of
+6a9f657 a start at 2.4 us and one at 40.4 us both give 1228 counts and a
+pedestal of -0.093 mV at ss_cold, so the slow settling went with the
+floating plates.

@@ -63,7 +63,7 @@ and what covers it now. A bench or row named here is in
        was 0.41 mV and moved by 0.25 mV for a 0.2 V drop of VDDD, because
        the off trim units' floating bottom plates recovered through the
        reset switch across the release. Each off plate is now tied to the
-       ramp, and the pedestal is -0.076 mV, moving by 0.005 mV (section 6,
+       ramp, and the pedestal is -0.093 mV, moving by 0.005 mV (section 6,
        R3.4; WURL-RAMP crossings, section 6). The conversion bench prints
        pedestal_mv.
      - ripple_shift row; pedestal_mv of the conversion bench; runs at VDDD
@@ -411,7 +411,8 @@ extracted, as signoff simulates them.
        release. A 0.15/0.45 um hv NMOS now ties each off plate to the ramp.
        The pedestal is -0.076 mV at VDDD 1.08 V and -0.081 mV at 0.88 V,
        a change of 0.005 mV (signoff sim of the conversion bench at
-       ss_cold, 16b2da6, schematic). MRST keeps its VDDD gate (DR16).
+       ss_cold, 16b2da6, schematic), and -0.093 and -0.099 mV with the
+       reworked comparator (6a9f657). MRST keeps its VDDD gate (DR16).
      - pedestal runs in the crossings, section 6; ripple_shift row
    * - R3.5
      - Samples 40 and 45 of the 100-sample model run, and sample 14 of a
