@@ -209,9 +209,10 @@ Commit                              1.08 V       0.88 V       Change
 
 Both targets are met at 16b2da6 and on the merged design of 6a9f657, whose
 1.08 V figure comes from the conversion bench at ss_cold of the crossings
-configuration, the same corner. The reworked comparator's input adds about
-0.02 mV, which leaves 7 uV of margin on the 0.1 mV target at 1.08 V. A floating plate went to about -0.6 V when
-the ramp was cleared from the clamp, and its recovery through its switch
+configuration, the same corner. The merge with the reworked comparator
+moved the pedestal by about -0.02 mV, which leaves 7 uV of margin on the
+0.1 mV target at 1.08 V. A floating plate went to about -0.6 V when the
+ramp was cleared from the clamp, and its recovery through its switch
 flowed through the reset switch and on across the release, so the pedestal
 followed the switch's VDDD-gated resistance. With the ties the steering pair
 carries the copy current during reset and the reset switch none. The ties at
