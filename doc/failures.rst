@@ -441,3 +441,16 @@ conversion bench. Before the plate ties the conversion bench, which starts
 2.4 us after its operating point, read 0.4 to 0.6 mV of pedestal still
 settling from it, so the power-up is compared with a conversion started at
 40.4 us.
+
+23. Trim fault no longer planted
+================================
+
+The CI run of c9aa232 met every row but ended SIGNOFF FAIL on its faults
+check: the planted trim fault is a patch of the ramp generator's generator,
+and its context had moved when the trim units gained their plate ties, so
+it no longer applied. The patch now gives bit 4's switches the inverted
+gate and its ties the plain one, which inverts the bit as before, and a
+pytest applies every planted patch with --dry-run, so a stale one fails in
+seconds and not at the end of a run. ``signoff run --only faults`` on a
+copy of that clone with the new patch caught the fault by trim_error at
+24.8 to 67.4 K.
