@@ -115,26 +115,34 @@ junction limit of the plan.
 The ripple bench ran with eight phases of the 50 MHz ripple against the
 release, 45 degrees apart, where the ripple_shift row takes two (0 and 180
 degrees). The shifts of the trip time are listed below, with the worst of the
-eight converted to K by the bench's own slope.
+eight converted to K by the bench's own slope. The runs are the
+ripple_phases bench of ``make crossings``, run alone at each corner on the
+design of c9aa232, the front end's second revision (core extracted, 14.0,
+42.7 and 7.3 CPU-minutes at tt, ss_cold and ff_hot).
 
 =========  =====  =====  =====  =====  =====  =====  =====  =====  ========
 Corner     0      45     90     135    180    225    270    315    Worst
 =========  =====  =====  =====  =====  =====  =====  =====  =====  ========
-tt         4.51   4.97   5.29   5.40   3.43   2.92   2.69   3.03   0.094 K
-ss_cold    14.24  14.57  15.17  16.20  16.83  18.05  19.48  16.38  0.171 K
-ff_hot     -0.34  0.27   0.53   0.62   0.28   -0.00  -0.28  -0.33  0.023 K
+tt         6.68   -2.53  -0.22  2.00   1.91   2.30   2.99   4.57   0.116 K
+ss_cold    9.06   11.34  13.70  16.08  18.40  20.50  19.43  6.91   0.179 K
+ff_hot     -2.14  -1.76  -0.86  1.01   1.07   -5.07  -3.77  -3.16  0.183 K
 =========  =====  =====  =====  =====  =====  =====  =====  =====  ========
 
-The shifts are in ns. The ss_cold run was repeated whole after a first run
-stopped at its fourth phase; its figures are those of the whole run, and its
-slope is 0.1136 us/K. The 0.2 K of the row holds at every phase and corner,
-but the factor of two (0.1 K) that the review of the first cut asks does
-not: tt reaches 0.094 K, and ss_cold 0.171 K at 270 degrees, where the two
-phases of the row give 0.148 K. At ss_cold the shift is large at every
-phase, so the ripple is rectified there; the design failures, section 10,
-traces it to the ripple between VDDA and VSS on the core's emitter nodes and
-gives seven attempts, none kept. The case is listed in ``signoff/pending``
-(ripple_margin).
+The shifts are in ns, and the slopes are 0.0579, 0.1148 and 0.0277 us/K.
+The 0.2 K of the row holds at every phase and corner, but the factor of two
+(0.1 K) that the review of the first cut asks does not hold at any corner:
+ss_cold reaches 0.179 K at 225 degrees, where the row's two phases give
+0.160 K, and ff_hot 0.183 K at 225 degrees, where they give 0.077 K.
+
+The first front end, run the same way at d96df19, gave 0.094, 0.171 and
+0.023 K, with 2.69 to 5.40 ns at tt, 14.24 to 19.48 ns at ss_cold and -0.34
+to 0.62 ns at ff_hot. The second revision moved the shift at ff_hot most, to
+-5.07 ns at 225 degrees; which of its changes did so (the wire loads, the
+comparator's second stage or the plate ties) has not been run apart. At
+ss_cold the shift is large at every phase, so the ripple is rectified there;
+the design failures, section 10, traces it to the ripple between VDDA and
+VSS on the core's emitter nodes and gives seven attempts, none kept. The
+case is listed in ``signoff/pending`` (ripple_margin).
 
 5. Safe operating area
 ======================
@@ -317,3 +325,14 @@ steady count is taken from a start at 40.4 us. On the merged design of
 6a9f657 a start at 2.4 us and one at 40.4 us both give 1228 counts and a
 pedestal of -0.093 mV at ss_cold, so the slow settling went with the
 floating plates.
+
+``make power-up STARTUP_RUNS=ss_cold POWER_UP_JOBS=2`` ran ss_cold again on
+the merged design, at commit c9aa232 (core extracted, 70.8 CPU-minutes of
+the target, of which the two power-up runs took 33.6 and 18.0 minutes as
+ngspice printed them). Both supply orders gave two conversions, releases at
+108.02 and 130.03 us with VDDD first and 109.02 and 130.03 us with VDDD
+late, each counting 1228 against 1228 from its trip time, 0 LSB, with no
+flag raised, and equal to the steady conversion's 1228. rst_n came 5.03 us
+(VDDD first) and 5.10 us (VDDD late) after the supplies were in range. tt
+and ff_hot have not been run on the merged design; their figures above are
+those of 3b8d637.

@@ -218,7 +218,7 @@ about 2 %, against the 0.83 to 1.26 that the wcs and bcs corners need.
 6. Electrical characteristics
 =============================
 
-Every figure below comes from the CI run of commit 2a58396 on a clean clone
+Every figure below comes from the CI run of commit c9aa232 on a clean clone
 (``.ci/run``, which calls ``signoff run`` on both configurations). The
 View column says what was simulated: extracted is the whole circuit or its
 front end with the PTAT core as its extracted netlist (capacitance only) and
@@ -239,37 +239,37 @@ nothing. The corners are those of section 3.
      - View
    * - conversion, count against trip
      - ≤ 1 LSB
-     - 0 LSB (counts 683, 1215, 329)
+     - 0 LSB (counts 690, 1228, 332)
      - tt, ss_cold, ff_hot
      - extracted
    * - conversion_tt, count against trip
      - ≤ 1 LSB
-     - 0 LSB (counts 1003, 683, 407)
+     - 0 LSB (counts 1013, 690, 411)
      - tt at -40, 27, 125 °C
      - extracted
    * - conversion_time_cold
      - ≤ 20 µs
-     - 16.66 µs (code 7)
+     - 16.54 µs (code 6)
      - ss_cold
      - extracted
    * - supply_current
      - ≤ 60 µA
-     - 51.08 µA (VDDA 11.91, VDDD 39.17)
+     - 52.28 µA (VDDA 11.91, VDDD 40.37)
      - tt
      - extracted
    * - supply_shift, 3.0 to 3.6 V
      - ≤ 0.3 K
-     - 0.0017, 0.0018, 0.0015 K
+     - 0.0000, 0.0009, 0.0011 K
      - tt, ss_cold, ff_hot
      - extracted
    * - ripple_shift, worst of two phases
      - ≤ 0.2 K
-     - 0.079, 0.148, 0.012 K
+     - 0.116, 0.160, 0.077 K
      - tt, ss_cold, ff_hot
      - extracted
    * - startup
      - ≤ 5 µs
-     - 2.33, 3.03, 2.34 µs
+     - 2.34, 3.04, 2.35 µs
      - tt, ss_cold, ff_hot
      - extracted
    * - ota_phase_margin
@@ -284,27 +284,27 @@ nothing. The corners are those of section 3.
      - extracted
    * - noise, one conversion (stretch)
      - ≤ 0.1 K
-     - 0.092, 0.071, 0.126 K, missed at ff_hot
+     - 0.065, 0.046, 0.094 K
      - tt, ss_cold, ff_hot
      - extracted, estimate
    * - trim_error
      - ≤ 1.5 K
-     - 0.493, 0.422, 0.390 K (codes 16, 7, 27)
+     - 0.425, 0.481, 0.338 K (codes 15, 6, 27)
      - tt, ss_cold, ff_hot
      - model
    * - trim_error_mismatch, worst of 16
      - ≤ 1.5 K
-     - 0.773 K (0.268 to 0.773)
+     - 0.861 K (0.310 to 0.861)
      - tt
      - model
    * - trim_error_stretch (stretch)
      - ≤ 1.0 K
-     - 0.493, 0.422, 0.390 K
+     - 0.425, 0.481, 0.338 K
      - tt, ss_cold, ff_hot
      - model
    * - untrimmed_spread, 3σ of 16 (stretch)
      - ±5 K
-     - -32.2 to 32.5 K, missed
+     - -32.7 to 32.7 K, missed
      - tt
      - model
    * - ota_offset, σ of 16 (stretch)
@@ -314,29 +314,39 @@ nothing. The corners are those of section 3.
      - extracted
    * - model_agreement
      - ≤ 0.3 K
-     - 0.052 K
+     - 0.042 K
      - tt at -40, 27, 125 °C
      - model and extracted
    * - model_agreement_corners (own)
      - ≤ 0.3 K
-     - 0.052, 0.083, 0.045 K
+     - 0.042, 0.072, 0.057 K
      - tt, ss_cold, ff_hot
      - model and extracted
    * - comparator_delay (own)
      - ≤ 40 ns
-     - 32.9, 33.5, 32.9 ns
+     - 26.0, 26.9, 26.5 ns
      - tt, ss_cold, ff_hot
      - extracted
    * - comparator_delay_spread (own)
      - ≤ 20 ns
-     - 3.1, 3.5, 3.4 ns
+     - 2.1, 5.4, 0.7 ns
      - tt, ss_cold, ff_hot
      - extracted
    * - code_linearity (own)
      - ≤ 0.05 %
-     - 0.0002, 0.0001, 0.0028 %
+     - 0.0002, 0.0000, 0.0027 %
      - tt, ss_cold, ff_hot
      - extracted
+   * - trim_error_corrected (own, stretch)
+     - ≤ 0.5 K
+     - 0.199, 0.230, 0.179 K
+     - tt, ss_cold, ff_hot
+     - model
+   * - trim_error_corrected_mismatch, worst of 16 (own, stretch)
+     - ≤ 0.5 K
+     - 0.452 K (0.179 to 0.452)
+     - tt
+     - model
    * - logic_mismatches
      - 0
      - 0 of 223 666 checks
@@ -371,8 +381,9 @@ The curves below are drawn by ``scripts/plot_curves.py`` through
 bench at the three corners and with 16 mismatch samples at tt, the
 conversion bench at tt and -40, 27 and 125 °C, and one conversion at tt with
 its waveforms written out. The ripple curve reads the eight-phase runs of
-``make crossings`` at commit d96df19. Each PNG names its runs under the
-curve.
+the ripple_phases bench of ``make crossings``, run at each corner on the
+design of commit c9aa232. This set was made by running the target's
+commands in turn on commit 7e9bebc, whose design is that of c9aa232. Each PNG names its runs under the curve.
 
 .. figure:: curve_trim_error.png
    :width: 80 %
@@ -493,16 +504,17 @@ project's pending list.
 Item                           Reason
 =============================  ===============================================
 Sequencer current target       DR1 of the design review asks for 25 µA from
-                               VDDD; I(VDDD) is 39.2 µA, which also holds
+                               VDDD; I(VDDD) is 40.4 µA, which also holds
                                the comparator's second stage and the pin
                                cells. supply_current is met.
-Ripple margin                  the review asks for half the 0.2 K limit; at
-                               ss_cold eight ripple phases reach 0.171 K, and
-                               seven added capacitances did not bring it down
+Ripple margin                  the review asks for half the 0.2 K limit;
+                               eight ripple phases give 0.116, 0.179 and
+                               0.183 K at tt, ss_cold and ff_hot, and seven
+                               added capacitances did not bring it down
                                without costing phase margin and start-up
-Start-up target                the plan's 2 µs is not reached (2.33 to
-                               3.03 µs); the startup row's 5 µs is met
-untrimmed_spread (stretch)     32.5 K against ±5 K; the PTAT current's
+Start-up target                the plan's 2 µs is not reached (2.34 to
+                               3.04 µs); the startup row's 5 µs is met
+untrimmed_spread (stretch)     32.7 K against ±5 K; the PTAT current's
                                mismatch sets it, and the trim takes it out
 Trim range over mismatch       checked at tt only; at ff_hot three of 16
                                draws pick the last code, 31

@@ -433,7 +433,12 @@ extracted, as signoff simulates them.
      - serious
      - See DR17. Start-up over 16 samples at ss_cold and ff_hot, the
        half-on start and DR9's power-up runs are make targets, written up
-       in the crossings, section 8.
+       in the crossings, section 8: every sample settled, in 2.869 to
+       3.301 us at ss_cold and 2.197 to 2.578 us at ff_hot (6a9f657); the
+       half-on start released settles in 3.280 to 3.451 us and held reads
+       1000 us; power-up at ss_cold on the merged design (c9aa232) counts
+       1228 to 0 LSB in both supply orders. Power-up at tt and ff_hot was
+       run only on the front end of 3b8d637.
      - ``make startup-samples``, ``make startup-half-on``,
        ``make power-up``
    * - R3.8

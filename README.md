@@ -51,59 +51,73 @@ bounding box of the GDS that `make layout` wrote at commit 8144d5c.
 ## 2. Results
 
 Every figure below comes from the CI run of 2026-12-25 on a clean clone of
-commit 2a58396 (`.ci/run`, which calls `signoff run` on both configurations).
+commit c9aa232 (`.ci/run`, which calls `signoff run` on both configurations),
+except the line on the trim fault, which comes from `signoff run --only
+faults` on a copy of that clone with the fault's patch brought up to date
+(see the end of this section).
 The PTAT core is its extracted netlist there (capacitance only); vbe_ref,
-ramp_gen and the comparator are transistors from their schematics; the
+ramp_gen and the comparator are transistors from their schematics, with an
+estimated wire load on every internal net; the
 sequencer runs in Icarus through d_cosim, or as kit cells at transistor level
 for the current. The View column says which: extracted means a whole-circuit
 or front-end run with the core extracted, model means the Verilog-A model
 fitted to block runs of the same corner and sample, logic means the RTL in
 Icarus, and routed means the sequencer after the OpenROAD flow. The WURL-RAMP
-datasheet gives the same figures with the conditions behind them. The last
-line of that run was SIGNOFF PASS for both configurations.
+datasheet gives the same figures with the conditions behind them.
 
 | Row | Limit | Figure | Corner | Bench | View |
 |---|---|---|---|---|---|
-| conversion_tt, count against trip | ≤ 1 LSB | 0 LSB (counts 1003, 683, 407) | tt at -40, 27, 125 °C | conversion | extracted |
-| conversion, count against trip | ≤ 1 LSB | 0 LSB (counts 683, 1215, 329 at code 16) | tt, ss_cold, ff_hot | conversion | extracted |
-| conversion_time_cold, first-insertion code | ≤ 20 µs | 16.66 µs (code 7) | ss_cold | cold_conversion | extracted |
-| supply_current, over a conversion | ≤ 60 µA | 51.08 µA (VDDA 11.91, VDDD 39.17) | tt | current | extracted |
-| supply_shift, 3.0 to 3.6 V | ≤ 0.3 K | 0.0017, 0.0018, 0.0015 K | tt, ss_cold, ff_hot | supply | extracted |
-| ripple_shift, worst of two phases | ≤ 0.2 K | 0.079, 0.148, 0.012 K | tt, ss_cold, ff_hot | ripple | extracted |
-| startup | ≤ 5 µs | 2.33, 3.03, 2.34 µs | tt, ss_cold, ff_hot | startup | extracted |
+| conversion_tt, count against trip | ≤ 1 LSB | 0 LSB (counts 1013, 690, 411) | tt at -40, 27, 125 °C | conversion | extracted |
+| conversion, count against trip | ≤ 1 LSB | 0 LSB (counts 690, 1228, 332 at code 16) | tt, ss_cold, ff_hot | conversion | extracted |
+| conversion_time_cold, first-insertion code | ≤ 20 µs | 16.54 µs (code 6) | ss_cold | cold_conversion | extracted |
+| supply_current, over a conversion | ≤ 60 µA | 52.28 µA (VDDA 11.91, VDDD 40.37) | tt | current | extracted |
+| supply_shift, 3.0 to 3.6 V | ≤ 0.3 K | 0.0000, 0.0009, 0.0011 K | tt, ss_cold, ff_hot | supply | extracted |
+| ripple_shift, worst of two phases | ≤ 0.2 K | 0.116, 0.160, 0.077 K | tt, ss_cold, ff_hot | ripple | extracted |
+| startup | ≤ 5 µs | 2.34, 3.04, 2.35 µs | tt, ss_cold, ff_hot | startup | extracted |
 | ota_phase_margin | ≥ 55° | 65.2, 65.6, 65.4° | tt, ss_cold, ff_hot | loop | extracted |
-| noise (stretch, gates nothing) | ≤ 0.1 K | 0.092, 0.071, 0.126 K: missed at ff_hot | tt, ss_cold, ff_hot | noise | extracted |
-| trim_error, after two-point trim | ≤ 1.5 K | 0.493, 0.422, 0.390 K (codes 16, 7, 27) | tt, ss_cold, ff_hot | model | model |
-| trim_error_mismatch | ≤ 1.5 K | 0.773 K, worst of 16 (0.268 to 0.773) | tt | model | model |
-| trim_error_stretch (gates nothing) | ≤ 1.0 K | 0.493, 0.422, 0.390 K | tt, ss_cold, ff_hot | model | model |
-| untrimmed_spread, 3σ (stretch) | ±5 K | -32.2 to 32.5 K: missed | tt | model | model |
+| noise (stretch, gates nothing) | ≤ 0.1 K | 0.065, 0.046, 0.094 K | tt, ss_cold, ff_hot | noise | extracted |
+| trim_error, after two-point trim | ≤ 1.5 K | 0.425, 0.481, 0.338 K (codes 15, 6, 27) | tt, ss_cold, ff_hot | model | model |
+| trim_error_mismatch | ≤ 1.5 K | 0.861 K, worst of 16 (0.310 to 0.861) | tt | model | model |
+| trim_error_stretch (gates nothing) | ≤ 1.0 K | 0.425, 0.481, 0.338 K | tt, ss_cold, ff_hot | model | model |
+| untrimmed_spread, 3σ (stretch) | ±5 K | -32.7 to 32.7 K: missed | tt | model | model |
 | ota_offset, σ (stretch) | ≤ 0.4 mV | 0.313 mV | tt | model | extracted |
-| model_agreement | ≤ 0.3 K | 0.052 K | tt at -40, 27, 125 °C | agreement | model, extracted |
-| model_agreement_corners (own row) | ≤ 0.3 K | 0.052, 0.083, 0.045 K | tt, ss_cold, ff_hot | agreement | model, extracted |
-| comparator_delay (own row) | ≤ 40 ns | 32.9, 33.5, 32.9 ns | tt, ss_cold, ff_hot | comparator_delay | extracted |
-| comparator_delay_spread (own row) | ≤ 20 ns | 3.1, 3.5, 3.4 ns | tt, ss_cold, ff_hot | comparator_delay | extracted |
-| code_linearity (own row) | ≤ 0.05 % | 0.0002, 0.0001, 0.0028 % | tt, ss_cold, ff_hot | code_linearity | extracted |
+| model_agreement | ≤ 0.3 K | 0.042 K | tt at -40, 27, 125 °C | agreement | model, extracted |
+| model_agreement_corners (own row) | ≤ 0.3 K | 0.042, 0.072, 0.057 K | tt, ss_cold, ff_hot | agreement | model, extracted |
+| comparator_delay (own row) | ≤ 40 ns | 26.0, 26.9, 26.5 ns | tt, ss_cold, ff_hot | comparator_delay | extracted |
+| comparator_delay_spread (own row) | ≤ 20 ns | 2.1, 5.4, 0.7 ns | tt, ss_cold, ff_hot | comparator_delay | extracted |
+| code_linearity (own row) | ≤ 0.05 % | 0.0002, 0.0000, 0.0027 % | tt, ss_cold, ff_hot | code_linearity | extracted |
+| trim_error_corrected (own stretch row) | ≤ 0.5 K | 0.199, 0.230, 0.179 K | tt, ss_cold, ff_hot | model | model |
+| trim_error_corrected_mismatch (own stretch row) | ≤ 0.5 K | 0.452 K, worst of 16 (0.179 to 0.452) | tt | model | model |
 | logic_mismatches | 0 | 0 (223 666 checks, 68 conversions) | none | logic | logic |
 | logic_reset_unknowns | 0 | 0 (9698 checks) | none | logic | logic |
 | flow_setup_slack | ≥ 0 ns | 10.851 ns (slow), 11.773 ns (fast) | slow, fast | flow | routed |
 | flow_hold_slack | ≥ 0 ns | 0.387 ns (slow), 0.097 ns (fast) | slow, fast | flow | routed |
 | flow_violations | 0 | 0 | none | flow | routed |
 
-The drawn core's own configuration, `signoff/ptat_core.toml`, ended SIGNOFF
-PASS in the same run: DRC clean, LVS matched, core_phase_margin 64.9 to 65.3°
-over the three corners, and its planted fault caught by DRC as LU.b. The
-faults of the macro were caught as well: the start-up fault by startup (1000 µs, no start), the
-trim fault by trim_error (25.3 to 50.3 K) and the logic fault by
-logic_mismatches (9).
+Every row above passed in that run, and the drawn core's own configuration,
+`signoff/ptat_core.toml`, ended SIGNOFF PASS: DRC clean, LVS matched,
+core_phase_margin 64.9 to 65.3° over the three corners, and its planted
+fault caught by DRC as LU.b. The macro's configuration ended SIGNOFF FAIL on
+its faults check alone: its start-up and logic faults were caught, but the
+planted trim fault's patch no longer applied to the ramp generator's
+generator, whose trim units had gained plate ties (WURL-RAMP design
+failures, section 23). The patch now swaps the gates of bit 4's switches
+and ties, and a pytest applies every planted patch with --dry-run. On a copy of that clone with the new patch,
+`signoff run --only faults` built the faulty ramp generator and failed
+trim_error at 24.8 to 67.4 K (codes 16, 31 and 0); that run was stopped
+before its clean comparison run ended, so the faults check's verdict on the
+new patch comes from the next CI run.
 
 The untrimmed spread is set by the PTAT current's spread over mismatch, and
 the two-point trim takes it out. The ripple shift at ss_cold is the largest
-figure against its limit; with eight phases instead of two it reaches
-0.171 K (WURL-RAMP crossings, section 4), and the review's factor of two on
-it is missed there (WURL-RAMP design failures, section 10). The sequencer's
-share of the supply current, 39.2 µA on VDDD against the 25 µA
-target of design review DR1, also holds the comparator's second stage and
-the pin cells. Both stand in `signoff/pending`.
+figure against its limit, 0.160 K at the row's two phases (0.148 K in the
+CI run of 2a58396, before the front end's second revision). Over eight
+phases it reaches 0.116, 0.179 and 0.183 K at tt, ss_cold and ff_hot
+(WURL-RAMP crossings, section 4), so the review's factor of two is missed
+at every corner (WURL-RAMP design failures, section 10). The sequencer's share of the supply current,
+40.4 µA on VDDD against the 25 µA target of design review DR1, also holds
+the comparator's second stage and the pin cells. Both stand in
+`signoff/pending`.
 
 ## 3. Tools
 
@@ -154,39 +168,38 @@ ran several ngspice processes at once, each on one thread. A deck's time is
 the wall-clock time of its run, taken from its run folder, and a command
 bench's is the CPU time of its ngspice runs as it prints it (cpu_s). Other
 simulations shared the machine during that run, so a run's wall-clock time
-overstates its CPU time. The whole run took 67 minutes. A second CI run on a
-clean clone of commit 30ef73d, which adds only documents and curves, gave the
-same figures and took 59.2 minutes and 175.5 CPU-minutes (user and system
-time of `.ci/run`, builds, pytest and both configurations included), within
-the 200 CPU-minutes that a 2-core landing allows.
+overstates its CPU time, and the rows add up to more than the whole. The
+whole run took 49.2 minutes and 150.8 CPU-minutes (user and system time of
+`.ci/run`, builds, pytest and both configurations included), within the 200
+CPU-minutes that a 2-core landing allows.
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| current | 1 at tt | 56.8 |
-| ripple | 5 a corner in series (quiet, two phases, two for the slope) | 35.7 (tt 8.0, ss_cold 23.0, ff_hot 4.7) |
-| conversion | 6 (tt also at -40, 27 and 125 °C) | 35.2 (3.0 to 10.9 each) |
-| cold_conversion | 3 at once, then 1, at ss_cold | 28.9 (5.3, 7.1, 8.4 and 8.1) |
-| model | 19 (3 corners, 16 samples at tt) | 24.6 (1.2 to 1.5 each) |
-| agreement | 1 block deck and 3 transistor runs a corner | 6.4 (tt 1.8, ss_cold 2.4, ff_hot 2.1) |
-| supply | 4 in series a corner | 4.5 |
-| code_linearity | 7 a corner | 4.0 |
-| comparator_delay | 2 a corner | 2.3 |
-| flow | one OpenROAD flow, two threads | 1.3 |
-| startup, loop, noise | 1, 2 AC, 2 op and 3 noise a corner | 0.6 together |
+| current | 1 at tt | 44.8 |
+| conversion | 6 (tt also at -40, 27 and 125 °C) | 31.5 (2.6 to 10.2 each) |
+| ripple | 5 a corner in series (quiet, two phases, two for the slope) | 29.5 (tt 7.3, ss_cold 18.5, ff_hot 3.7) |
+| cold_conversion | 3 at once, then 1, at ss_cold | 26.3 (5.0, 6.5, 7.5 and 7.3) |
+| model | 19 (3 corners, 16 samples at tt) | 20.8 (1.0 to 1.2 each) |
+| agreement | 1 block deck and 3 transistor runs a corner | 5.1 (tt 1.6, ss_cold 1.8, ff_hot 1.7) |
+| supply | 4 in series a corner | 4.6 |
+| code_linearity | 7 a corner | 3.2 |
+| comparator_delay | 2 a corner | 1.9 |
+| flow | one OpenROAD flow, two threads | 1.1 |
+| startup, loop, noise | 1, 2 AC, 2 op and 3 noise a corner | 1.1 together |
 | logic | two Icarus testbenches | below 0.1 |
-| faults of the macro | startup and trim_error at 3 corners each, logic once | 186 s wall |
-| ptat_core configuration | DRC, LVS, extraction, core_loop at 3 corners | 0.4 |
+| faults of the macro | startup and trim_error at 3 corners each, logic once | 10 s wall, the trim fault stopped at its patch |
+| ptat_core configuration | DRC, LVS, extraction, core_loop at 3 corners | 0.3 |
 
 The conversion bench runs at tt twice, once for the row conversion and once
 for conversion_tt at 27 °C, which is the same point. Both rows are locked,
-so the second run stays, at about 3.4 CPU-minutes.
+so the second run stays, at about 3.8 CPU-minutes.
 
 The current bench simulates 14 µs of the whole circuit with the sequencer as
 about 4500 equations of kit cells at transistor level, at reltol 1e-3 with a
 2 ns maximum step. Its start from the operating point needs a node shunt
 (WURL-RAMP design failures, sections 8 and 18). The specification's aim of
 30 minutes on 8 cores is missed, because the current bench alone runs for
-57 minutes on one thread. In the CI run of 65e19e6, where the current bench
+45 minutes on one thread. In the CI run of 65e19e6, where the current bench
 stopped after 7 minutes (design failures, section 18), signoff's spec checks
 took 28 minutes.
 
