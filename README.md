@@ -104,9 +104,12 @@ generator, whose trim units had gained plate ties (WURL-RAMP design
 failures, section 23). The patch now swaps the gates of bit 4's switches
 and ties, and a pytest applies every planted patch with --dry-run. On a copy of that clone with the new patch,
 `signoff run --only faults` built the faulty ramp generator and failed
-trim_error at 24.8 to 67.4 K (codes 16, 31 and 0); that run was stopped
-before its clean comparison run ended, so the faults check's verdict on the
-new patch comes from the next CI run.
+trim_error at 24.8 to 67.4 K (codes 16, 31 and 0). A second CI run on a
+clean clone of commit 9e8f9d7, which holds the new patch and the documents
+of this section, gave the same figures for every row and ended SIGNOFF PASS
+for both configurations: the faults check caught all three faults of the
+macro (startup 1000 us, trim_error 24.8 to 67.4 K, logic_mismatches 9). It
+took 49.7 minutes and 159.4 CPU-minutes.
 
 The untrimmed spread is set by the PTAT current's spread over mismatch, and
 the two-point trim takes it out. The ripple shift at ss_cold is the largest
@@ -170,8 +173,10 @@ bench's is the CPU time of its ngspice runs as it prints it (cpu_s). Other
 simulations shared the machine during that run, so a run's wall-clock time
 overstates its CPU time, and the rows add up to more than the whole. The
 whole run took 49.2 minutes and 150.8 CPU-minutes (user and system time of
-`.ci/run`, builds, pytest and both configurations included), within the 200
-CPU-minutes that a 2-core landing allows.
+`.ci/run`, builds, pytest and both configurations included), and the second
+run of section 2, at 9e8f9d7, 49.7 minutes and 159.4 CPU-minutes, within
+the 200 CPU-minutes that a 2-core landing allows. Its current bench ran for
+43.4 minutes.
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
@@ -187,7 +192,7 @@ CPU-minutes that a 2-core landing allows.
 | flow | one OpenROAD flow, two threads | 1.1 |
 | startup, loop, noise | 1, 2 AC, 2 op and 3 noise a corner | 1.1 together |
 | logic | two Icarus testbenches | below 0.1 |
-| faults of the macro | startup and trim_error at 3 corners each, logic once | 10 s wall, the trim fault stopped at its patch |
+| faults of the macro | startup and trim_error at 3 corners each, logic once | 127 s wall in the run of 9e8f9d7 (10 s in that of c9aa232, where the trim fault stopped at its patch) |
 | ptat_core configuration | DRC, LVS, extraction, core_loop at 3 corners | 0.3 |
 
 The conversion bench runs at tt twice, once for the row conversion and once
