@@ -424,7 +424,7 @@ summed from their schematic sizes.
 =================================  ============  ================================
 Part                               Area          Source
 =================================  ============  ================================
-ptat_core, drawn                   12 059 µm²    117.5 by 102.6 µm, GDS
+ptat_core, drawn                   15 349 µm²    146.3 by 104.9 µm, GDS
 wurl_ramp_seq, routed block        20 733 µm²    140.64 by 147.42 µm die, flow
 wurl_ramp_seq, cells               2 731 µm²     168 cells without fill, flow
 ramp_gen MIM, C0 and trim units    7 074 µm²     schematic sizes
@@ -434,7 +434,7 @@ vbe_ref MIM                        666 µm²       schematic sizes
 The routed block is larger than its cells need, because the flow's power
 ring wants a core of 100 µm or more. Placed beside the analog in the macro,
 the sequencer's cells take about 2 700 µm², so the parts above add to about
-22 500 µm² with the cells alone and 40 500 µm² with the routed block. The
+25 800 µm² with the cells alone and 43 800 µm² with the routed block. The
 wiring between the blocks and the devices of ramp_gen, vbe_ref and the
 comparator are not included, so neither sum is the macro's area.
 
@@ -442,12 +442,18 @@ comparator are not included, so neither sum is the macro's area.
 =========
 
 The PTAT core is drawn by ``layout/ptat_core.tcl`` in Magic. Q2's eight
-units surround Q1 in a 3 by 3 array, the halves of the resistor string are
-placed mirrored about the array, and the OTA's input pair and the branch
-sources are in common centroid. Substrate ties lie within 20 µm of every N+
-region. The drawing passes the kit's DRC and matches its schematic in LVS
-(67 devices), and every whole-circuit figure in section 6 uses its extracted
-netlist.
+units surround Q1 in a 3 by 3 array. The halves of the resistor string are
+placed mirrored about the array, and every rppd unit has a dummy tied to VSS
+on each side. The OTA's input pair and the branch sources are in common
+centroid. Each sink (MN1, MN2) is drawn as two units of half its width,
+stacked in the order A B B A, and each load (MLA, MLB) as two such units in a
+cross-coupled quad. Substrate ties lie within 20 µm of every N+ region. The
+drawing passes the kit's DRC and matches its schematic in LVS (83 devices,
+with the units of a split device merged).
+
+The whole-circuit figures of section 6 were taken with the extracted netlist
+of the earlier drawing at commit c9aa232, which had a dummy at each end of
+the resistor string only and undivided sinks and loads.
 
 .. figure:: ptat_core_layout.png
    :width: 80 %
@@ -518,9 +524,6 @@ untrimmed_spread (stretch)     32.7 K against ±5 K; the PTAT current's
                                mismatch sets it, and the trim takes it out
 Trim range over mismatch       checked at tt only; at ff_hot three of 16
                                draws pick the last code, 31
-Core matching layout           the rppd units are not interleaved with
-                               dummies, and the OTA's sinks and loads are not
-                               in common centroid
 Own rule check                 LU.b and the wide-metal spacing are judged by
                                the kit's DRC deck alone, with no own script
 Sequencer LVS                  the flow's LVS target fails as installed

@@ -65,6 +65,14 @@ foreach {name model w l} [concat $core_sizes $free_sizes] {
     set size($name) [list $model $w $l]
 }
 
+# sink and load units, two of equal width a side
+foreach name {MN1 MN2 MLA MLB} {
+    lassign $size($name) model w l
+    foreach k {1 2} {
+        set size(${name}_$k) [list $model [expr {$w / 2.0}] $l]
+    }
+}
+
 # -----------------------------------------------------------------------------
 # Set-up
 # -----------------------------------------------------------------------------
@@ -279,8 +287,10 @@ proc tie_up {net x y} {
 
 # terminal nets: drain gate source
 array set terminal {
-    MLA  {la      pmir    VDDA}
-    MLB  {lb      pmir    VDDA}
+    MLA_1 {la     pmir    VDDA}
+    MLA_2 {la     pmir    VDDA}
+    MLB_1 {lb     pmir    VDDA}
+    MLB_2 {lb     pmir    VDDA}
     MLCA {pmir    vbpc    la}
     MLCB {ota_out vbpc    lb}
     MT   {tc      ptg     VDDA}
@@ -429,21 +439,25 @@ load ptat_core
 # -----------------------------------------------------------------------------
 # Sinks and fold cascodes (bottom left)
 # -----------------------------------------------------------------------------
-# The sinks stand in one column with their gates on nbias. The fold cascodes
-# stand beside them, and f1, f2 and ptg rise in the gap between the two.
+# The sink units stand in one column over MNT in the order A B B A, all with
+# their gates on nbias. The fold cascodes stand beside them, and f1, f2 and
+# ptg rise in the gap between the two.
 
 set tie_low 1.0
 mos MNC1 3.6 6.0
 mos MNC2 3.6 12.6
 
+set sink_units {MN1_1 MN2_1 MN2_2 MN1_2}
 set sink_x [expr {10.4 + [half_width MN1]}]
 set y [expr {$tie_low + 0.25 + 0.62 + [half_height MNT]}]
 mos MNT $sink_x $y
-set y [expr {$y + [half_height MNT] + 0.4 + [half_height MN1]}]
-mos MN1 $sink_x $y
-set y [expr {$y + [half_height MN1] + 0.4 + [half_height MN2]}]
-mos MN2 $sink_x $y
-set tie_high [snap [expr {$y + [half_height MN2] + 0.85}]]
+set below MNT
+foreach name $sink_units {
+    set y [expr {$y + [half_height $below] + 0.4 + [half_height $name]}]
+    mos $name $sink_x $y
+    set below $name
+}
+set tie_high [snap [expr {$y + [half_height $below] + 0.85}]]
 set sink_right [expr {$sink_x + [half_width MN1]}]
 
 # -----------------------------------------------------------------------------
@@ -497,11 +511,14 @@ set load_bottom [snap [expr {$lower(f2) + 1.0}]]
 # -----------------------------------------------------------------------------
 # Load, tail and bias PMOS (middle left)
 # -----------------------------------------------------------------------------
+# The load units form a cross-coupled quad in the two lower rows, and la and
+# lb join the cascodes above on bus lines of their own.
 
-set load_order {VDDA ptg pmir ota_out vbpc tail}
+set load_order {VDDA ptg pmir ota_out vbpc tail la lb}
 set load_rows {
-    {MLCA MLA MPT}
-    {MLCB MLB MTC MT}
+    {MLA_1 MLB_1}
+    {MLB_2 MLA_2}
+    {MPT MT MTC MLCA MLCB}
     {MPV}
 }
 rowblock load 1.0 $load_bottom $load_rows $load_order
@@ -519,7 +536,9 @@ set load_right $right
 
 lassign $size(MI1) - pair_w pair_l
 set finger [list pmos [expr {$pair_w / $pair_fingers}] $pair_l]
-set pair_left [expr {$load_right + 3.9}]
+# The gap also keeps the risers of na and nb clear of the array's right
+# emitter column, which comes down to the upper channel at the same height.
+set pair_left [expr {$load_right + 5.1}]
 set pair_pitch [expr {2 * ($pair_l / 2.0 + 0.96)}]
 set pair_bottom [expr {$load_bottom + 0.45}]
 set pair_y [expr {$pair_bottom + [lindex $finger 1] / 2.0 + 1.4}]
@@ -589,14 +608,17 @@ set top_bottom [snap [expr {$upper(vbpc) + 0.6}]]
 # Q1 and Q2 array with the resistor string (top left)
 # -----------------------------------------------------------------------------
 # Q2's eight units stand around Q1. The string's two halves stand left and
-# right of the array, mirrored about its centre, with a dummy at each outer
-# end. Every npn13G2 is the kit's own cell. Its base and collector are joined
-# on Metal1 beside the emitter, on the left for Q2 and on the right for Q1.
+# right of the array, mirrored about its centre, and a dummy stands on each
+# side of every unit. Every npn13G2 is the kit's own cell. Its base and
+# collector are joined on Metal1 beside the emitter, on the left for Q2 and on
+# the right for Q1.
 
-set array_x 28.5
+set npn_dx    7.2
+set npn_dy    7.6
+set res_pitch 1.8
+set res_side  17
+set array_x [expr {$npn_dx + 6.9 + ($res_side - 1) * $res_pitch}]
 set array_y [expr {$top_bottom + 12.6}]
-set npn_dx 7.2
-set npn_dy 7.6
 
 set unit 0
 foreach j {-1 0 1} {
@@ -640,21 +662,24 @@ wire na m3 $loop $array_y $loop $upper(na)
 via na v3 $loop $upper(na)
 lappend reach_upper(na) $loop
 
-# resistor string
+# resistor string, left half from its outer end and right half from its inner end
 set res_cell [generated rppd w [lindex $size(RU) 1] l [lindex $size(RU) 2] bar 0 guard 0]
-set res_pitch 1.8
 set res_inner [expr {$array_x + $npn_dx + 3.35 + 1.5 + 0.7}]
 set res_head [expr {[lindex $size(RU) 2] / 2.0 + 0.24}]
 set string {}
-for {set k 1} {$k <= 16} {incr k} { lappend string RU$k }
-set places {}
-for {set k 0} {$k < 9} {incr k} {
-    lappend places [expr {2 * $array_x - $res_inner - (8 - $k) * $res_pitch}]
+set dummy 0
+for {set k 1} {$k <= 16} {incr k} {
+    if {$k % 8 == 1} { lappend string RD[incr dummy] }
+    lappend string RU$k RD[incr dummy]
 }
-for {set k 0} {$k < 9} {incr k} {
+set places {}
+for {set k 0} {$k < $res_side} {incr k} {
+    lappend places [expr {2 * $array_x - $res_inner - ($res_side - 1 - $k) * $res_pitch}]
+}
+for {set k 0} {$k < $res_side} {incr k} {
     lappend places [expr {$res_inner + $k * $res_pitch}]
 }
-foreach name [concat RD1 $string RD2] x $places {
+foreach name $string x $places {
     put $res_cell $name $x $array_y
     set res_x($name) [snap $x]
 }
@@ -662,14 +687,42 @@ set top_y [snap [expr {$array_y + $res_head}]]
 set bottom_y [snap [expr {$array_y - $res_head}]]
 
 # Series links alternate between the bottom and top heads along each half.
-proc head_link {net a b y} {
+# A link runs on Metal2 beyond the heads, because the dummy between its two
+# units has a Metal2 pad of its own on its head.
+proc head_link {net a b y out} {
     global res_x
-    keep $net m2 [expr {$res_x($a) - 0.43}] [expr {$y - 0.185}] [expr {$res_x($b) + 0.43}] [expr {$y + 0.185}]
+    set bar [expr {$y + $out * 0.6}]
+    foreach name [list $a $b] {
+        wire $net m2 $res_x($name) $y $res_x($name) $bar
+    }
+    wire $net m2 $res_x($a) $bar $res_x($b) $bar
 }
 for {set k 1} {$k < 16} {incr k} {
     if {$k == 8} { continue }
     set half [expr {$k < 8 ? $k : $k - 8}]
-    head_link r$k RU$k RU[expr {$k + 1}] [expr {$half % 2 ? $bottom_y : $top_y}]
+    if {$half % 2} {
+        head_link r$k RU$k RU[expr {$k + 1}] $bottom_y -1
+    } else {
+        head_link r$k RU$k RU[expr {$k + 1}] $top_y 1
+    }
+}
+
+# Each dummy head drops on Metal1, under the links, to a Metal2 VSS bar along
+# its half.
+foreach first {RD1 RD10} last {RD9 RD18} {
+    foreach {head out} [list $top_y 1 $bottom_y -1] {
+        set bar [expr {$head + $out * 1.4}]
+        wire VSS m2 $res_x($first) $bar $res_x($last) $bar
+    }
+}
+foreach name $string {
+    if {![string match RD* $name]} { continue }
+    set x $res_x($name)
+    foreach {head out} [list $top_y 1 $bottom_y -1] {
+        set bar [expr {$head + $out * 1.4}]
+        wire VSS m1 $x $head $x $bar
+        via VSS v1 $x $bar {0.3 0.3} {0.3 0.3}
+    }
 }
 set cross [snap [expr {$array_y + $npn_dy + 3.78 + 0.6}]]
 foreach name {RU8 RU9} {
@@ -685,7 +738,7 @@ lappend reach_upper(nb) $res_x(RU1)
 via nc v2 $res_x(RU16) $top_y {0.3 0.37}
 drop nc [list $res_x(RU16) $top_y] $nc_track
 trunk nc $nc_track [expr {$array_x - $npn_dx - 2.0}] $res_x(RU16)
-foreach name {RD1 RD2} {
+foreach name {RD1 RD18} {
     set x $res_x($name)
     via VSS v2 $x $top_y {0.3 0.37}
     via VSS v2 $x $bottom_y {0.3 0.37}
@@ -712,7 +765,7 @@ foreach y [list $array_tie $array_high] {
 # cascode to the left. na and nb leave on the left, the gate lines and VDDA
 # run down the columns.
 
-set branch_left [expr {$res_x(RD2) + 2.0}]
+set branch_left [expr {$res_x(RD18) + 2.0}]
 set branch_line(na) [expr {$branch_left + 0.5}]
 set branch_line(nb) [expr {$branch_left + 1.3}]
 set casc_x [expr {$branch_left + 2.0 + [half_width MCA1]}]
@@ -791,9 +844,11 @@ proc jog {net name term y x} {
     via $net v2 $x $y
 }
 jog f1 MNC1 S 6.0 $f1_line
-jog f1 MN1 D 10.5 $f1_line
 jog f2 MNC2 S 12.6 $f2_line
-jog f2 MN2 D [lindex $device(MN2) 1] $f2_line
+foreach name $sink_units {
+    set net [expr {[string match MN1_* $name] ? "f1" : "f2"}]
+    jog $net $name D [lindex $device($name) 1] [set ${net}_line]
+}
 jog ptg MNT D [lindex $device(MNT) 1] $ptg_line
 jog pmir MNC1 D 6.0 $pmir_line
 link f1 $f1_line 6.0 lower
@@ -807,13 +862,13 @@ tap ncas MNC1 GT
 lassign [tap ncas MNC2 GT] x
 link ncas $x [lindex [pin MNC1 GT] 1] lower
 
-foreach name {MNT MN1 MN2} {
+foreach name [concat MNT $sink_units] {
     tap nbias $name GT [expr {$nbias_line - $sink_x}]
 }
 link nbias $nbias_line [lindex [pin MNT GT] 1] lower
 
-set vss_line [lindex [pin MN1 S] 0]
-foreach name {MNT MN1 MN2} {
+set vss_line [lindex [pin MN1_1 S] 0]
+foreach name [concat MNT $sink_units] {
     tap VSS $name S
 }
 foreach y [list $tie_low $tie_high] {
@@ -827,6 +882,7 @@ link VSS $vss_line $tie_low lower
 # -----------------------------------------------------------------------------
 
 foreach net $load_order {
+    if {$net in {la lb}} { continue }
     lassign $block(load,bus,$net) x low
     link $net $x $low lower
 }

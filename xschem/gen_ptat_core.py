@@ -80,15 +80,19 @@ npn("bjt", "Q1", "na", "na", "VSS", "Q1, unit emitter")
 for i in range(1, 9):
     npn("bjt", f"Q2_{i}", "nc", "nc", "VSS", "Q2, 8 units around Q1" if i == 1 else "")
 
-# resistor string with end dummies
+# resistor string, a dummy on each side of every unit
 n = S["res_n"]
-res("res", "RD1", "VSS", "VSS", "dummy")
+dummy = 0
 for i in range(1, n + 1):
+    if i in (1, n // 2 + 1):
+        dummy += 1
+        res("res", f"RD{dummy}", "VSS", "VSS", "dummy" if i == 1 else "")
     top = "nb" if i == 1 else f"r{i-1}"
     bot = "nc" if i == n else f"r{i}"
     res("res", f"RU{i}", top, bot,
         f"{n} units, dVBE/R = 1.0 uA at 27 C" if i == 1 else "")
-res("res", "RD2", "VSS", "VSS", "dummy")
+    dummy += 1
+    res("res", f"RD{dummy}", "VSS", "VSS")
 
 # OTA tail and input pair
 mos("ota", PMOS, "MT", S["tail_w"], S["tail_l"], "tc", "ptg", "VDDA", "VDDA", "tail, 6.4x mirror, 3.4 uA sets loop bandwidth")
