@@ -181,6 +181,25 @@ model-samples: views
 	set -o pipefail; $(PYTHON) -m wurl_ramp.sample_table build/model_samples/run model tt $(MODEL_FIGURES) \
 	    | tee build/model_samples/table.txt
 
+# The model bench's 16 mismatch samples at each corner, for the reach of the
+# trim. build/trim_samples/table.md lists every sample's first-insertion code
+# and the spread of each corner. The target fails when a sample gives no
+# code, comes within two codes of either end, or when a corner's mean and
+# 3 sigma reach past 0 or 31. signoff's own status is ignored, because the
+# table lists every sample without a figure.
+
+TRIM_OUT     := build/trim_samples
+TRIM_CORNERS := tt ss_cold ff_hot
+
+trim-samples: views
+	@mkdir -p $(TRIM_OUT)
+	@for corner in $(TRIM_CORNERS); do \
+	    echo "== model, 16 samples at $$corner"; \
+	    signoff sim signoff/wurl_ramp.toml model --corner $$corner --samples 16 -j 3 \
+	        --out $(TRIM_OUT)/$$corner > $(TRIM_OUT)/$$corner.log 2>&1; \
+	done; true
+	$(PYTHON) -m wurl_ramp.trim_samples $(TRIM_OUT)/table.md $(foreach corner,$(TRIM_CORNERS),$(corner)=$(TRIM_OUT)/$(corner))
+
 # Start-up over 16 mismatch samples at ss_cold and ff_hot, the core released
 # from half its current and held there, and conversions with a start every
 # 2 us through a 100 us VDDA ramp in both supply orders, against the
@@ -191,7 +210,7 @@ model-samples: views
 STARTUP_OUT  := build/startup
 STARTUP_RUNS := tt,ss_cold,ff_hot
 
-.PHONY: startup-samples startup-half-on power-up
+.PHONY: trim-samples startup-samples startup-half-on power-up
 
 startup-samples: views
 	@mkdir -p $(STARTUP_OUT)

@@ -100,3 +100,15 @@ def test_fit_bow_refuses_short_or_garbled_curves():
         trim.fit_bow([-40, 0, 125], [0.4, float("nan"), 0.0])
     with pytest.raises(MeasureError):
         trim.fit_bow([-40, 0, 40, 125], [0.4, 0.1, 0.0])
+
+
+def test_code_spare_at_both_ends():
+    assert trim.code_spare(0) == (0, 31)
+    assert trim.code_spare(31) == (31, 0)
+    assert trim.code_spare(8) == (8, 23)
+
+
+@pytest.mark.parametrize("code", [-1, 32, 7.5])
+def test_code_spare_refuses_a_code_off_the_array(code):
+    with pytest.raises(MeasureError):
+        trim.code_spare(code)

@@ -124,6 +124,10 @@ def main():
     untrimmed = trim.reading_errors(count_at, trim.NOMINAL_CODE, trim.NOMINAL_SLOPE, trim.NOMINAL_OFFSET, READING_TEMPS_C)
 
     print(f"code = {fitted.code}")
+    below, above = trim.code_spare(fitted.code)
+    print(f"codes_below = {below}")
+    print(f"codes_above = {above}")
+    print(f"code_spare = {min(below, above)}")
     print(f"first_count = {fitted.first_count:.3f}")
     print(f"second_count = {fitted.second_count:.3f}")
     print(f"slope_a = {fitted.slope:.2f}")

@@ -16,15 +16,15 @@ SECOND_INSERTION_C = 125
 
 # Design constants for an untrimmed reading, from the model bench at tt
 # without mismatch, Verilog-A model fitted to the extracted core and the
-# schematic blocks: code 15, N1 = 684.021 at 25 C and N2 = 403.421 at 125 C.
-NOMINAL_CODE   = 15
-NOMINAL_SLOPE  = 333096.79
-NOMINAL_OFFSET = -433.191
+# schematic blocks: code 14, N1 = 692.147 at 25 C and N2 = 408.169 at 125 C.
+NOMINAL_CODE   = 14
+NOMINAL_SLOPE  = 337106.68
+NOMINAL_OFFSET = -438.514
 
 # Curvature of the design after the two-point trim, bow(T) of the reading in
 # K with T in C; see bow() below. Fitted to the ramp times, without counts,
 # of the model bench at tt without mismatch.
-BOW = (5.1144e-05, 3.1473e-07)
+BOW = (5.1416e-05, 3.2427e-07)
 
 
 def fit_codes(codes, counts):
@@ -45,6 +45,13 @@ def choose_code(codes, counts, target=TARGET_COUNT):
     fitted = [slope * code + intercept for code in CODES]
     best = int(np.argmin([abs(count - target) for count in fitted]))
     return best, fitted[best]
+
+
+def code_spare(code):
+    """Codes left below and above a chosen code."""
+    if code not in CODES:
+        raise MeasureError(f"code {code} is outside {CODES[0]} to {CODES[-1]}")
+    return code - CODES[0], CODES[-1] - code
 
 
 def two_point(count_1, temp_1_c, count_2, temp_2_c):

@@ -21,11 +21,17 @@ SHIFT_N  = dict(w="2u",   l="0.45u")   # level shifter pull-down
 SHIFT_P  = dict(w="0.3u", l="2u")      # level shifter cross-coupled load
 INV_N    = dict(w="0.5u", l="0.13u")   # input inverter
 INV_P    = dict(w="1u",   l="0.13u")
-C0_SIDE  = "30.5e-6"                   # 4 x 1.40 pF
-CU_SIDE  = "10.4e-6"                   # 0.164 pF
+C0_SIDE  = "27.0e-6"                   # 4 x 1.10 pF
+CU_SIDE  = "13.3e-6"                   # 0.267 pF
 
-# Estimated wire loads come from a 110 x 130 um floorplan: the MIM array
-# (C0 in the middle, unit cells around it on a 12 um pitch, each switch
+# The unit is 3.2 % of the former 8.27 pF mid-scale, so codes 0 to 31 span
+# 0.55 to 1.55 of it. That covers the nominal codes of ss_cold (0.81) and
+# ff_hot (1.23) with 3 sigma of the PTAT current's mismatch (5 % in C) and
+# two codes to spare at each end. C0 holds code 15.5 near 1.05 of the former
+# mid-scale, so the counts stay near 686.
+
+# Estimated wire loads come from a 120 x 140 um floorplan: the MIM array
+# (C0 in the middle, unit cells around it on a 15 um pitch, each switch
 # beside its cell), the copy and steering pair at its top edge, and the
 # shifters in a row along its side. 0.15 fF per um is minimum Metal1 or
 # Metal2 with its area and fringe caps from the kit's extraction rules,
@@ -127,7 +133,8 @@ text(-100, -70, "gate on VDDD from rst\n"
                 "MD dumps the copy while rst is high, so no\n"
                 "current crosses MRST at release and its\n"
                 "VDDD-dependent Ron stays out of the pedestal\n"
-                "clears 1.43 V in 0.41 us at ss_cold, code 31")
+                "clears 1.43 V in about 0.5 us at ss_cold, code 31\n"
+                "(0.41 us at the former 10.8 pF, scaled with C)")
 mos("hvn", "MRSTD", -180, 60, DUMMY, "ramp", "rst_b", "ramp", "VSS")
 text(-100, 40, "half-size dummy on rst_b\n"
                "takes back the switch charge\n"
@@ -139,7 +146,7 @@ text(220, -70, "clamp, drain on ramp, gate and source on VSS\n"
                "10 to 14 pA into the ramp")
 for index in range(4):
     cap(f"C0_{index + 1}", 500 + 160 * index, -40, C0_SIDE, "ramp", "VSS")
-text(500, 10, "C0, 4 x 1.40 pF")
+text(500, 10, "C0, 4 x 1.10 pF")
 
 # -----------------------------------------------------------------------------
 # Level shifters
@@ -157,18 +164,18 @@ for k in range(5):
 # -----------------------------------------------------------------------------
 # Wire loads
 # -----------------------------------------------------------------------------
-# A trim line and its complement each run past their bit's switches, 12 um
+# A trim line and its complement each run past their bit's switches, 15 um
 # a cell, after 20 um from the shifter; bottom plates are loaded with the
 # unit cells below.
 text(-1400, -560, "wire loads, length x 0.15 fF/um", 0.25)
 wires = [("source_drain", 8, "source to cascode"),
          ("steer", 15, "cascode to the steering pair"),
-         ("ramp", 320, "top plates across the array, 4 um to each tie"),
+         ("ramp", 400, "top plates across the array, 4 um to each tie"),
          ("rst_b", 30, "inverter to MD and the dummy")]
 for k in range(5):
     wires += [(f"trim{k}_b", 8, "inverter to the pull-down"),
-              (f"trim{k}_hv", 20 + 12 * 2 ** k, f"shifter past {2 ** k} switches"),
-              (f"trim{k}_hv_b", 20 + 12 * 2 ** k, f"shifter past {2 ** k} ties")]
+              (f"trim{k}_hv", 20 + 15 * 2 ** k, f"shifter past {2 ** k} switches"),
+              (f"trim{k}_hv_b", 20 + 15 * 2 ** k, f"shifter past {2 ** k} ties")]
 for index, (net, length, route) in enumerate(wires):
     wire(-1380 + 200 * (index % 3), -460 + 140 * (index // 3), net, length, route)
 
@@ -176,10 +183,10 @@ for index, (net, length, route) in enumerate(wires):
 # Trim array
 # -----------------------------------------------------------------------------
 text(-200, 500, "trim array, bit k is 2^k unit cells", 0.25)
-text(-200, 530, "unit Cu 0.164 pF with its own switch, so off-bit\n"
+text(-200, 530, "unit Cu 0.267 pF with its own switch, so off-bit\n"
                 "parasitics scale with weight and C(code) stays linear\n"
                 "switch 0.6u/1u, about 5 kOhm on a VDDA gate, so I x Ron\n"
-                "is about 35 uV and equal for every bit; L of 1 um cuts\n"
+                "is about 55 uV and equal for every bit; L of 1 um cuts\n"
                 "off-state leakage at 125 C")
 text(1800, 640, "an off unit's tie holds its bottom plate on the ramp\n"
                 "A floating plate was kicked to -0.6 V when the ramp was\n"
@@ -197,7 +204,7 @@ for k in range(5):
         cap(f"CU{k}_{j}", x, y, CU_SIDE, "ramp", node)
         mos("hvn", f"MT{k}_{j}", x, y + 90, TRIM_SW, node, f"trim{k}_hv", "VSS", "VSS")
         mos("hvn", f"MB{k}_{j}", x, y + 200, TRIM_TIE, "ramp", f"trim{k}_hv_b", node, "VSS")
-        wire(x + 60, y, node, 12, "plate to switch and tie")
+        wire(x + 60, y, node, 15, "plate to switch and tie")
         column += 1
 
 with open(sys.argv[1], "w") as sheet:
