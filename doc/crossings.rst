@@ -336,3 +336,86 @@ flag raised, and equal to the steady conversion's 1228. rst_n came 5.03 us
 (VDDD first) and 5.10 us (VDDD late) after the supplies were in range. tt
 and ff_hot have not been run on the merged design; their figures above are
 those of 3b8d637.
+
+9. CI runs of the second revision
+=================================
+
+The front end's second revision went through two CI runs on clean clones.
+The first, on commit c9aa232, met every row at every corner, and the drawn
+core's configuration ended SIGNOFF PASS (DRC clean, LVS matched,
+core_phase_margin 64.9 to 65.3° over the three corners, its planted fault
+caught by DRC as LU.b). The macro's configuration ended SIGNOFF FAIL on its
+faults check alone. Its start-up and logic faults were caught, but the
+planted trim fault's patch no longer applied to the ramp generator's
+generator, whose trim units had gained plate ties (WURL-RAMP design
+failures, section 23). The patch was rewritten to swap the gates of bit 4's
+switches and ties, and a pytest now applies every planted patch with
+--dry-run. On a copy of that clone with the new patch, ``signoff run --only
+faults`` built the faulty ramp generator and failed trim_error at 24.8 to
+67.4 K (codes 16, 31 and 0).
+
+The second CI run, on commit 9e8f9d7, held the new patch and the documents.
+It gave the same figures for every row and ended SIGNOFF PASS for both
+configurations. The faults check caught all three faults of the macro
+(startup 1000 us, trim_error 24.8 to 67.4 K, logic_mismatches 9). It took
+49.7 minutes and 159.4 CPU-minutes, of which the current bench ran for
+43.4 minutes. The first took 49.2 minutes and 150.8 CPU-minutes.
+
+In the CI run of c9aa232 the ripple shift at ss_cold, 0.160 K at the row's
+two phases, was the largest figure against its limit (0.148 K in the CI run
+of 2a58396, before the second revision). The sequencer's share of the supply
+current was 40.4 µA on VDDD, against the 25 µA target of design review DR1;
+that figure also holds the comparator's second stage and the pin cells.
+
+10. Trim reach over mismatch
+============================
+
+The trim unit was enlarged to 0.267 pF so that the first insertion finds its
+code inside the array at every corner and sample (WURL-RAMP design failures,
+section 24). ``make trim-samples`` ran the model bench over CI's 16 mismatch
+draws at tt, ss_cold and ff_hot on commit eafa43b (Verilog-A model fitted to
+the extracted core and the schematic leaves of each draw). Without mismatch
+the codes are 14, 8 and 21. Every sample's first-insertion code is listed
+below.
+
+======  ====  =======  ======
+Sample  tt    ss_cold  ff_hot
+======  ====  =======  ======
+1       12    7        19    
+2       13    8        20    
+3       11    6        18    
+4       12    7        19    
+5       12    6        18    
+6       15    9        23    
+7       13    8        20    
+8       12    6        18    
+9       14    8        22    
+10      14    9        22    
+11      14    8        21    
+12      14    8        21    
+13      11    6        18    
+14      14    9        22    
+15      15    9        22    
+16      13    7        20    
+======  ====  =======  ======
+
+The spread of each corner is summarised in the table below, where the
+fewest spare is the smaller number of codes left on either side of a
+sample's code, over the 16 samples.
+
+=======  ========  =====  =====  ==============  ==============  ============
+Corner   Codes     Mean   σ      Mean - 3σ       Mean + 3σ       Fewest spare
+=======  ========  =====  =====  ==============  ==============  ============
+tt       11 to 15  13.06  1.29   9.19            16.93           11
+ss_cold  6 to 9    7.56   1.15   4.10            11.02           6
+ff_hot   18 to 23  20.19  1.72   15.02           25.35           8
+=======  ========  =====  =====  ==============  ==============  ============
+
+Every sample keeps at least two codes at either end, and each corner's mean
+± 3σ lies within 0 to 31. The same target on commit 9b2c5e4, before the
+core was redrawn with its dummies, whose added instances change the draws,
+gave codes 10 to 17, 5 to 11 and 17 to 25, σ up to 2.23 codes and a highest
+mean + 3σ of 27.87 at ff_hot, also within the range. The samples at ss_cold
+and ff_hot are run outside CI, which holds the 16 samples at tt only
+(trim_code_spare_mismatch). The target took 54.7 CPU-minutes (18.5, 18.7
+and 17.5 at tt, ss_cold and ff_hot, the sum of its ngspice runs).

@@ -206,14 +206,19 @@ can take a fixed correction for it, with no third insertion:
 
    T_c = T - (T - 25)(T - 125)(k_1 + k_2 T)
 
-with T in °C, k1 = 5.1144e-5 per K and k2 = 3.1473e-7 per K². The correction is
+with T in °C, k1 = 5.1416e-5 per K and k2 = 3.2427e-7 per K². The correction is
 zero at both insertion temperatures. k1 and k2 were fitted to the reading
 errors of the model bench at tt without mismatch, from its ramp times
 before quantisation (``wurl_ramp.trim``). The plain two-point reading is the
 one that the specification's rows judge.
 
-The code span of 0 to 31 covers C from 0.68 to 1.30 of mid-scale in steps of
-about 2 %, against the 0.83 to 1.26 that the wcs and bcs corners need.
+The code span of 0 to 31 covers C from 0.52 to 1.45 of its value at code 16
+in steps of about 3.1 %, against the 0.83 to 1.26 that the wcs and bcs
+corners need. The unit is sized for the PTAT current's mismatch, about 5 %
+(1 σ) from the npn13G2 area drawn per instance. The model bench picks codes
+14, 8 and 21 at tt, ss_cold and ff_hot, and ``make trim-samples`` lists the
+codes of 16 mismatch samples at each corner, with at least two codes left at
+either end (WURL-RAMP crossings, section 10).
 
 6. Electrical characteristics
 =============================
@@ -427,14 +432,14 @@ Part                               Area          Source
 ptat_core, drawn                   15 349 µm²    146.3 by 104.9 µm, GDS
 wurl_ramp_seq, routed block        20 733 µm²    140.64 by 147.42 µm die, flow
 wurl_ramp_seq, cells               2 731 µm²     168 cells without fill, flow
-ramp_gen MIM, C0 and trim units    7 074 µm²     schematic sizes
+ramp_gen MIM, C0 and trim units    8 400 µm²     schematic sizes
 vbe_ref MIM                        666 µm²       schematic sizes
 =================================  ============  ================================
 
 The routed block is larger than its cells need, because the flow's power
 ring wants a core of 100 µm or more. Placed beside the analog in the macro,
 the sequencer's cells take about 2 700 µm², so the parts above add to about
-25 800 µm² with the cells alone and 43 800 µm² with the routed block. The
+27 100 µm² with the cells alone and 45 100 µm² with the routed block. The
 wiring between the blocks and the devices of ramp_gen, vbe_ref and the
 comparator are not included, so neither sum is the macro's area.
 
@@ -522,8 +527,6 @@ Start-up target                the plan's 2 µs is not reached (2.34 to
                                3.04 µs); the startup row's 5 µs is met
 untrimmed_spread (stretch)     32.7 K against ±5 K; the PTAT current's
                                mismatch sets it, and the trim takes it out
-Trim range over mismatch       checked at tt only; at ff_hot three of 16
-                               draws pick the last code, 31
 Own rule check                 LU.b and the wide-metal spacing are judged by
                                the kit's DRC deck alone, with no own script
 Sequencer LVS                  the flow's LVS target fails as installed

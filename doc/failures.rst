@@ -454,3 +454,21 @@ pytest applies every planted patch with --dry-run, so a stale one fails in
 seconds and not at the end of a run. ``signoff run --only faults`` on a
 copy of that clone with the new patch caught the fault by trim_error at
 24.8 to 67.4 K.
+
+24. Trim out of codes over mismatch
+===================================
+
+The kit draws each npn13G2 instance's emitter area on its own, so Q1's one
+instance against Q2's eight gives a ΔVBE mismatch near 2.7 mV, 5 % of the
+PTAT current, and the first-insertion code moved by about 2.5 codes per σ
+with the 0.164 pF trim unit. The nominal codes already ran from 6 at
+ss_cold to 27 at ff_hot, and the model bench at 718aeee with 16 draws at
+ff_hot picked code 31, the last, for three of them and 29 or 30 for five
+more. The unit is now 0.267 pF, 3.2 % of the former mid-scale of 8.27 pF,
+and C0 is 4 × 1.10 pF, so codes 0 to 31 span 0.55 to 1.55 of that
+mid-scale and the nominal codes are 14, 8 and 21. ``make trim-samples`` at
+eafa43b (model fitted to the extracted core and the schematic leaves) gave
+codes 11 to 15, 6 to 9 and 18 to 23 at tt, ss_cold and ff_hot, with at
+least six codes left at either end (WURL-RAMP crossings, section 10). A
+code now moves the count by about 22, against 14 before, and the second
+insertion takes out the residue.
