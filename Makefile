@@ -143,19 +143,16 @@ pending:
 # -----------------------------------------------------------------------------
 # Each block's shortest bench at the corners that the specification's ranges
 # allow beyond the signed-off three, the model's SOA warnings at ff_hot, a
-# 100 us VDDA ramp, VDDD 100 us after VDDA, and the ripple bench at eight
-# phases. Every run prints into build/crossings/crossings.log.
+# 100 us VDDA ramp and VDDD 100 us after VDDA. Every run prints into
+# build/crossings/crossings.log.
 
 CROSSING      := signoff sim crossings/crossings.toml -j 2
 CROSS_CORNERS := ss_hot ff_cold ff_hot_3v0 sf fs ff_wcs_passives ss_bcs_passives
 MAIN_CORNERS  := tt ss_cold ff_hot
+comma         := ,
+space         := $(empty) $(empty)
 
-build/crossings/ripple_phases.sp: benches/ripple.sp
-	@mkdir -p build/crossings
-	sed 's/^set phases_deg = ( 0 180 )$$/set phases_deg = ( 0 45 90 135 180 225 270 315 )/' $< > $@
-	@grep -q '^set phases_deg = ( 0 45 ' $@ || { echo "ripple.sp has no phase list to widen"; rm -f $@; exit 1; }
-
-crossings: views build/crossings/ripple_phases.sp
+crossings: views
 	@set -o pipefail; { \
 	for corner in $(CROSS_CORNERS); do \
 	    $(CROSSING) startup loop comparator_delay code_linearity conversion --corner $$corner --out build/crossings/$$corner || exit 1; \
@@ -165,8 +162,53 @@ crossings: views build/crossings/ripple_phases.sp
 	for corner in $(MAIN_CORNERS); do \
 	    $(CROSSING) startup --corner $$corner --at tramp=1e-4 --out build/crossings/slow_ramp_$$corner || exit 1; \
 	    $(CROSSING) startup --corner $$corner --at vddd_delay=1e-4 --out build/crossings/vddd_late_$$corner || exit 1; \
-	    $(CROSSING) ripple_phases --corner $$corner --out build/crossings/ripple_$$corner || exit 1; \
 	done; } 2>&1 | tee build/crossings/crossings.log
+
+# -----------------------------------------------------------------------------
+# Ripple over its phase, outside CI
+# -----------------------------------------------------------------------------
+# Each main corner runs at its own first-insertion code from the model
+# bench: sixteen phases 22.5 degrees apart, four more 5.625 degrees either
+# side of the two neighbours whose shifts differ most, and the quiet and
+# slope runs, each a run of its own. The supply bench runs at the same code.
+# The table of each corner goes into build/ripple_phases/, and a run without
+# its figure fails the target. signoff's own status is ignored, because the
+# table lists every such run.
+
+RIPPLE_OUT  := build/ripple_phases
+RIPPLE_SIM  := signoff sim crossings/crossings.toml ripple_run
+RIPPLE_JOBS ?= 4
+
+.PHONY: ripple-phases
+
+$(RIPPLE_OUT)/ripple_run.sp: benches/ripple.sp crossings/ripple_run.ctl
+	@mkdir -p $(RIPPLE_OUT)
+	sed '/^\.control$$/,$$d' $< > $@
+	@grep -q '^xdut ' $@ || { echo "ripple.sp has no circuit ahead of its control block"; rm -f $@; exit 1; }
+	cat crossings/ripple_run.ctl >> $@
+
+ripple-phases: views $(RIPPLE_OUT)/ripple_run.sp
+	-signoff sim signoff/wurl_ramp.toml model --corner $(subst $(space),$(comma),$(MAIN_CORNERS)) --samples 0 -j 3 \
+	    --out $(RIPPLE_OUT)/model > $(RIPPLE_OUT)/model.log 2>&1
+	@status=0; for corner in $(MAIN_CORNERS); do \
+	    out=$(RIPPLE_OUT)/$$corner; mkdir -p $$out; \
+	    code=$$($(PYTHON) -m wurl_ramp.ripple_phases code $(RIPPLE_OUT)/model $$corner) || exit 1; \
+	    echo "== $$corner at code $$code"; \
+	    $(RIPPLE_SIM) --corner $$corner --at code=$$code --at ripple=0 --at slope_run=0,1,2 -j 1 \
+	        --out $$out/quiet > $$out/quiet.log 2>&1 & \
+	    $(RIPPLE_SIM) --corner $$corner --at code=$$code --at ripple=0.1 -j $$(( $(RIPPLE_JOBS) - 1 )) \
+	        --at phase_deg=$$($(PYTHON) -m wurl_ramp.ripple_phases phases) \
+	        --out $$out/coarse > $$out/coarse.log 2>&1; \
+	    wait; \
+	    fine=$$($(PYTHON) -m wurl_ramp.ripple_phases extra $$out/coarse $$corner) || { status=1; continue; }; \
+	    $(RIPPLE_SIM) --corner $$corner --at code=$$code --at ripple=0.1 --at phase_deg=$$fine -j $(RIPPLE_JOBS) \
+	        --out $$out/fine > $$out/fine.log 2>&1; \
+	    signoff sim signoff/wurl_ramp.toml supply --corner $$corner --at code=$$code \
+	        --out $$out/supply > $$out/supply.log 2>&1; \
+	    tail -3 $$out/supply.log; \
+	    $(PYTHON) -m wurl_ramp.ripple_phases table $(RIPPLE_OUT)/table_$$corner.txt $$corner \
+	        $$out/quiet $$out/coarse $$out/fine || status=1; \
+	done; exit $$status
 
 # The model bench over 100 mismatch samples at tt. Every sample is listed
 # with its figures in build/model_samples/table.txt, and one without them

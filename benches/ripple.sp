@@ -9,6 +9,7 @@
 .param trel   = 2u
 .param ripple = 0
 .param phase  = 0
+.param code   = 16
 
 * ----------------------------------------------------------------------------
 * Supplies with ripple
@@ -25,18 +26,21 @@ VS    vss_s  0      pulse(0 {ripple} {phase} 0.5n 0.5n 9.5n 20n)
 RS    vss_s  vss    1
 
 * ----------------------------------------------------------------------------
-* Reset and code 16
+* Reset and trim code
 * ----------------------------------------------------------------------------
 
 Vrst rst_s  0 pwl(0 {vddd} {trel} {vddd} {trel+0.2n} 0)
 Rrst rst_s  rst_in 1k
-Vlo  code_0 0 0
-Vhi  code_1 0 {vddd}
+Vt0  code_0 0 {vddd * (floor(code / 1)  - 2 * floor(code / 2))}
+Vt1  code_1 0 {vddd * (floor(code / 2)  - 2 * floor(code / 4))}
+Vt2  code_2 0 {vddd * (floor(code / 4)  - 2 * floor(code / 8))}
+Vt3  code_3 0 {vddd * (floor(code / 8)  - 2 * floor(code / 16))}
+Vt4  code_4 0 {vddd * (floor(code / 16) - 2 * floor(code / 32))}
 Rt0  code_0 t0 1k
-Rt1  code_0 t1 1k
-Rt2  code_0 t2 1k
-Rt3  code_0 t3 1k
-Rt4  code_1 t4 1k
+Rt1  code_1 t1 1k
+Rt2  code_2 t2 1k
+Rt3  code_3 t3 1k
+Rt4  code_4 t4 1k
 
 xdut vdda vddd vss rst_in t0 t1 t2 t3 t4 cmp afe_harness
 

@@ -8,9 +8,10 @@
 
 .param vset  = 0
 .param trel  = 2u
+.param code  = 16
 
 * ----------------------------------------------------------------------------
-* Supplies, reset and code 16
+* Supplies, reset and trim code
 * ----------------------------------------------------------------------------
 * The run starts from the operating point, and the start-up bench covers
 * the supply ramp. A vset of zero leaves VDDA at the corner's supply.
@@ -19,13 +20,16 @@ VA   vdda   0 {vset > 0 ? vset : vdd}
 VD   vddd   0 {vddd}
 Vrst rst_s  0 pwl(0 {vddd} {trel} {vddd} {trel+0.2n} 0)
 Rrst rst_s  rst_in 1k
-Vlo  code_0 0 0
-Vhi  code_1 0 {vddd}
+Vt0  code_0 0 {vddd * (floor(code / 1)  - 2 * floor(code / 2))}
+Vt1  code_1 0 {vddd * (floor(code / 2)  - 2 * floor(code / 4))}
+Vt2  code_2 0 {vddd * (floor(code / 4)  - 2 * floor(code / 8))}
+Vt3  code_3 0 {vddd * (floor(code / 8)  - 2 * floor(code / 16))}
+Vt4  code_4 0 {vddd * (floor(code / 16) - 2 * floor(code / 32))}
 Rt0  code_0 t0 1k
-Rt1  code_0 t1 1k
-Rt2  code_0 t2 1k
-Rt3  code_0 t3 1k
-Rt4  code_1 t4 1k
+Rt1  code_1 t1 1k
+Rt2  code_2 t2 1k
+Rt3  code_3 t3 1k
+Rt4  code_4 t4 1k
 
 xdut vdda vddd 0 rst_in t0 t1 t2 t3 t4 cmp afe_harness
 
