@@ -12,7 +12,8 @@ SIZES = dict(
     nm=6,                       # mirror units per side
     cw="0.5u", cl="0.5u",       # hv NMOS cascodes under VDDD
     lw="0.3u", ll="0.5u",       # lv PMOS load mirror
-    fwp="0.15u", fwn="0.15u",   # first inverter on y, minimum
+    fwp="0.3u", fwn="0.15u",    # first inverter on y, skewed toward VDDD
+    fln="0.3u",
     swp="0.3u", swn="0.15u",    # second inverter
     iwp="0.6u", iwn="0.3u",     # output inverter, drives the cmp line
     il="0.13u",
@@ -99,12 +100,13 @@ dev("hvn", "NCB", S["cw"], S["cl"], "y", "VDDD", "yc", "VSS")
 dev("lvp", "MPA", S["lw"], S["ll"], "p", "p", "VDDD", "VDDD")
 dev("lvp", "MPB", S["lw"], S["ll"], "y", "p", "VDDD", "VDDD")
 
-group("Output", "three inverters, the first minimum on y\n"
-                "Every fF on y slows the trip, so the first inverter is minimum. At that size the\n"
-                "lv NMOS is weak, and equal widths put the trip at 0.44 to 0.47 of VDDD.\n"
+group("Output", "three inverters, the first small and skewed toward VDDD on y\n"
+                "y rides VDDD until the trip, and a first inverter switching near mid-supply let\n"
+                "each VDDD ripple edge set the trip instant (6.5 ns at ff_hot), so its threshold\n"
+                "sits high, as in the single inverter of the first cut.\n"
                 "The chain keeps the cmp line and its kit cell off y.")
 dev("lvp", "MP1", S["fwp"], S["il"], "n1", "y", "VDDD", "VDDD")
-dev("lvn", "MN1", S["fwn"], S["il"], "n1", "y", "VSS", "VSS")
+dev("lvn", "MN1", S["fwn"], S["fln"], "n1", "y", "VSS", "VSS")
 dev("lvp", "MP2", S["swp"], S["il"], "n2", "n1", "VDDD", "VDDD")
 dev("lvn", "MN2", S["swn"], S["il"], "n2", "n1", "VSS", "VSS")
 dev("lvp", "MPO", S["iwp"], S["il"], "out", "n2", "VDDD", "VDDD")
