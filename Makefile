@@ -291,7 +291,7 @@ power-up: views
 # -----------------------------------------------------------------------------
 # The model bench at the three corners and at 16 samples, the conversion at
 # tt over temperature, and one conversion with its waveforms written out.
-# The ripple curve reads the runs of make crossings, which must exist. The
+# The ripple curve reads the tables of make ripple-phases, which must exist. The
 # PNGs are committed, so they are remade only on request.
 
 CURVE_RUN ?= runs of make curves on commit $(shell git rev-parse --short HEAD)
@@ -304,13 +304,13 @@ build/curves/conversion_wave.sp: benches/conversion.sp
 	@grep -q '^wrdata conversion_wave.txt' $@ || { echo "conversion.sp has no tran line to follow"; rm -f $@; exit 1; }
 
 curves: views build/curves/conversion_wave.sp
-	@test -d build/crossings/ripple_ss_cold || { echo "make crossings first"; exit 1; }
+	@for corner in $(MAIN_CORNERS); do test -f $(RIPPLE_OUT)/table_$$corner.txt || { echo "make ripple-phases first"; exit 1; }; done
 	signoff sim signoff/wurl_ramp.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/curves/model
 	signoff sim signoff/wurl_ramp.toml model --corner tt --samples 16 -j 2 --out build/curves/samples
 	signoff sim signoff/wurl_ramp.toml conversion --corner tt --at temp=-40,27,125 -j 2 --out build/curves/conversion
 	signoff sim crossings/crossings.toml conversion_wave --corner tt --out build/curves/wave
 	$(PYTHON) scripts/plot_curves.py --model build/curves/model --samples build/curves/samples \
-	    --conversion build/curves/conversion --wave build/curves/wave --crossings build/crossings \
+	    --conversion build/curves/conversion --wave build/curves/wave --ripple $(RIPPLE_OUT) \
 	    --out doc --run "$(CURVE_RUN)"
 
 clean:
