@@ -29,10 +29,12 @@ xdut vdda vddd 0 rst t0 t1 t2 t3 t4 cmp afe_harness
 * ----------------------------------------------------------------------------
 * A copy of the contract's source and cascode units on the core's own vbp
 * and vbpc, held at a mid-ramp 0.4 V. Hsense reads its current noiselessly
-* as 1 V per uA.
+* as 1 V per uA. The copies sit on a follower of the filtered rail vdda_f,
+* which keeps the rail's noise on their sources and their current out of it.
 
-xcopy_s copy_d xdut.xafe.vbp vdda vdda sg13_hv_pmos w=5u l=45u ng=1 m=1
-xcopy_c copy_o xdut.xafe.xafe.vbpc copy_d vdda sg13_hv_pmos w=5u l=5u ng=1 m=1
+Erail   rail_copy 0 xdut.xafe.xafe.vdda_f 0 1
+xcopy_s copy_d xdut.xafe.vbp rail_copy rail_copy sg13_hv_pmos w=5u l=45u ng=1 m=1
+xcopy_c copy_o xdut.xafe.xafe.vbpc copy_d rail_copy sg13_hv_pmos w=5u l=5u ng=1 m=1
 Vsense copy_o 0 0.4
 Hsense sense 0 Vsense 1e6
 Rsense sense 0 1g
@@ -44,12 +46,14 @@ Rsense sense 0 1g
 * copies, with Vinput in series with inp. Its output carries the kit cell and
 * the wire of the macro's cmp line, so the transfer from Vinput to check_out
 * holds both stages and every wire load. Vinput's DC value is set to the
-* check comparator's own offset in the control block below.
+* check comparator's own offset in the control block below. The check
+* comparator draws its current from the macro's rail vdda_f, because on the
+* follower the last trip sweep lost convergence at ss_cold.
 
 Ethreshold thr 0 xdut.xafe.xafe.vbe 0 1
 Vinput     inp thr dc 0 ac 1
 Einn       inn 0 xdut.xafe.xafe.vbe 0 1
-xcheck      vdda vddd 0 xdut.xafe.vbp xdut.xafe.xafe.vbpc inp inn check_out comparator
+xcheck      xdut.xafe.xafe.vdda_f vddd 0 xdut.xafe.vbp xdut.xafe.xafe.vbpc inp inn check_out comparator
 xcheck_load check_load check_out vddd 0 sg13g2_buf_1
 xcheck_wire check_out 0 cparasitic c=10f
 

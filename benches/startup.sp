@@ -68,8 +68,10 @@ xr16 q15 rm  0 rppd w=1e-6 l=13e-6 b=0 m=1
 * ----------------------------------------------------------------------------
 * The extracted core numbers its devices anew, so the currents of the six
 * devices that sux drives are read from copies held at their terminal
-* voltages. The copies keep the sizes of MSI, MSV, MSF, MST, MSC and MSM.
+* voltages. The copies keep the sizes of MSI, MSV, MSF, MST, MSC and MSM,
+* and the drains on the core's rail are held at the filtered rail vdda_f.
 
+Erail  rail_r  0 xdut.xafe.xafe.vdda_f      0 1
 Esux   sux_r   0 xdut.xafe.xafe.xcore.sux   0 1
 Evbp   vbp_r   0 xdut.xafe.vbp              0 1
 Evbpc  vbpc_r  0 xdut.xafe.xafe.vbpc        0 1
@@ -79,9 +81,9 @@ Encas  ncas_r  0 xdut.xafe.xafe.xcore.ncas  0 1
 Epmir  pmir_r  0 xdut.xafe.xafe.xcore.pmir  0 1
 Vr_msi vbp_r   d_msi 0
 Vr_msv vbpc_r  d_msv 0
-Vr_msf vdda    d_msf 0
-Vr_mst vdda    d_mst 0
-Vr_msc vdda    d_msc 0
+Vr_msf rail_r  d_msf 0
+Vr_mst rail_r  d_mst 0
+Vr_msc rail_r  d_msc 0
 Vr_msm pmir_r  d_msm 0
 xr_msi d_msi sux_r 0       0 sg13_hv_nmos w=1u l=10u ng=1 m=1
 xr_msv d_msv sux_r 0       0 sg13_hv_nmos w=1u l=4u ng=1 m=1
@@ -106,8 +108,8 @@ xr_msm d_msm sux_r 0       0 sg13_hv_nmos w=0.3u l=10u ng=1 m=1
 Vhold_on hold_on 0 dc 0 pwl(0 {hold > 0 ? 1 : 0} {tramp + hold} {hold > 0 ? 1 : 0}
 +                         {tramp + hold + 10n} {released ? 0 : (hold > 0 ? 1 : 0)})
 Ihold    vhold   0 dc 0
-xh1      vhold   vhold vdda vdda sg13_hv_pmos w=5u l=45u ng=1 m=1
-xh2      vhold   vhold vdda vdda sg13_hv_pmos w=5u l=45u ng=1 m=1
+xh1      vhold   vhold rail_r rail_r sg13_hv_pmos w=5u l=45u ng=1 m=1
+xh2      vhold   vhold rail_r rail_r sg13_hv_pmos w=5u l=45u ng=1 m=1
 Ehold    vforce  0 vhold 0 1
 Bhold    xdut.xafe.vbp vforce i = 1m * v(hold_on) * v(xdut.xafe.vbp, vforce)
 

@@ -10,10 +10,19 @@
 * core's loop with every gate of the vbp line still on it.
 
 .subckt wurl_ramp_afe_open VDDA VDDD VSS rst trim0 trim1 trim2 trim3 trim4 cmp ota_out vbp
-xcore       VDDA VSS vbp vbpc ota_out                                ptat_core
-xref        VDDA VSS vbp vbpc vbe                                    vbe_ref
-xramp       VDDA VDDD VSS vbp vbpc rst trim0 trim1 trim2 trim3 trim4 ramp ramp_gen
-xcomparator VDDA VDDD VSS vbp vbpc ramp vbe cmp                      comparator
+xcore       vdda_f VSS vbp vbpc ota_out                              ptat_core
+xref        vdda_f VSS vbp vbpc vbe                                  vbe_ref
+xramp       vdda_f VDDD VSS vbp vbpc rst trim0 trim1 trim2 trim3 trim4 ramp ramp_gen
+xcomparator vdda_f VDDD VSS vbp vbpc ramp vbe cmp                    comparator
+
+* filtered analog rail
+* Every block sits on vdda_f, so each source and well biased from vbp and
+* vbpc sees the same rail and the filter's drop stays out of their gate drive.
+* The 10 kOhm and 2.2 pF put the corner near 7 MHz, which takes 50 MHz ripple
+* between VDDA and VSS down about tenfold.
+xr_rail  VDDA   vdda_f VSS rppd     w=1e-6  l=38e-6 m=1 b=0
+xc_rail1 vdda_f VSS        cap_cmim w=27e-6 l=27e-6 m=1
+xc_rail2 vdda_f VSS        cap_cmim w=27e-6 l=27e-6 m=1
 
 * estimated wire loads
 * The drawn core's extraction holds its own nets, ota_out among them, so
