@@ -36,14 +36,15 @@ xdut vdda vddd 0 rst_in t0 t1 t2 t3 t4 cmp afe_harness
 set num_threads=1
 
 * Every run ends once the ramp has passed 0.25 V. A stop holds for one run
-* only, so it is set again before each.
+* only, so it is set again before each. Code 31 at ss_cold reaches 0.25 V
+* about 11.9 us into the run, so the window is 14 us.
 save v(xdut.xafe.xafe.ramp)
 
 foreach trim_code 0 1 2 4 8 16 31
   alterparam code = $trim_code
   reset
   stop when v(xdut.xafe.xafe.ramp) > 0.3
-  tran 2n 12u
+  tran 2n 14u
   meas tran t_low  when v(xdut.xafe.xafe.ramp)=0.05 rise=1
   meas tran t_high when v(xdut.xafe.xafe.ramp)=0.25 rise=1
   let span_us = (t_high - t_low) * 1e6

@@ -16,10 +16,12 @@
 * make power-up compares its conversions with a start at 40.4 us (start_at),
 * because before the off trim plates were tied to the ramp a start at 2.4 us
 * read 0.4 to 0.6 mV of pedestal still settling from the operating point.
+* Code 16 at ss_cold raises done 21.3 us after the start, so the window is
+* 24 us.
 
 .param code = 16
 .param start_at = 2.4u
-.csparam run_end = {start_at + 21.6u}
+.csparam run_end = {start_at + 24u}
 
 VA     vdda    0 {vdd}
 VD     vddd    0 {vddd}

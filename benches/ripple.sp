@@ -70,7 +70,8 @@ set slope_high = "$&temp_high"
 * Quiet run and the ripple phases
 * ----------------------------------------------------------------------------
 * The phases are in degrees of the 20 ns ripple period against the release.
-* make crossings runs a copy of this deck with eight of them.
+* make ripple-phases runs a copy of this deck with twenty of them. Every
+* window holds code 16 at ss_cold, which trips about 22.4 us into the run.
 
 set phases_deg = ( 0 180 )
 
@@ -78,7 +79,7 @@ alterparam ripple = 0
 reset
 option temp = $corner_temp
 stop when v(cmp) > 0.85
-tran 2n 22u
+tran 2n 26u
 let rst_local = v(xdut.rst) - v(vss)
 let cmp_local = v(cmp) - v(vss)
 meas tran t_rel  when rst_local=0.5 fall=1
@@ -94,7 +95,7 @@ foreach phase_deg $phases_deg
   reset
   option temp = $corner_temp
   stop when v(cmp) > 0.85
-  tran 1n 22u
+  tran 1n 26u
   let rst_local = v(xdut.rst) - v(vss)
   let cmp_local = v(cmp) - v(vss)
   meas tran t_rel  when rst_local=0.5 fall=1
@@ -116,7 +117,7 @@ alterparam phase = 0
 reset
 option temp = $slope_low
 stop when v(cmp) > 0.85
-tran 2n 22u
+tran 2n 26u
 let rst_local = v(xdut.rst) - v(vss)
 let cmp_local = v(cmp) - v(vss)
 meas tran t_rel  when rst_local=0.5 fall=1
@@ -127,7 +128,7 @@ set ramp_cool = "$&ramp"
 reset
 option temp = $slope_high
 stop when v(cmp) > 0.85
-tran 2n 22u
+tran 2n 26u
 let rst_local = v(xdut.rst) - v(vss)
 let cmp_local = v(cmp) - v(vss)
 meas tran t_rel  when rst_local=0.5 fall=1

@@ -59,12 +59,14 @@ set slope_high = "$&temp_high"
 * ----------------------------------------------------------------------------
 * Trip time at 3.0 and 3.6 V, corner temperature
 * ----------------------------------------------------------------------------
+* Every window holds code 16 at ss_cold, which trips about 22.4 us into
+* the run.
 
 alterparam vset = 3.0
 reset
 option temp = $corner_temp
 stop when v(cmp) > 0.9
-tran 2n 22u
+tran 2n 26u
 meas tran t_rel  when v(xdut.rst)=0.5 fall=1
 meas tran t_trip when v(cmp)=0.6 rise=1 td=t_rel
 let ramp = (t_trip - t_rel) * 1e6
@@ -86,7 +88,7 @@ alterparam vset = 3.6
 reset
 option temp = $corner_temp
 stop when v(cmp) > 0.9
-tran 2n 22u
+tran 2n 26u
 meas tran t_rel  when v(xdut.rst)=0.5 fall=1
 meas tran t_trip when v(cmp)=0.6 rise=1 td=t_rel
 let ramp = (t_trip - t_rel) * 1e6
@@ -112,7 +114,7 @@ alterparam vset = 0
 reset
 option temp = $slope_low
 stop when v(cmp) > 0.9
-tran 2n 22u
+tran 2n 26u
 meas tran t_rel  when v(xdut.rst)=0.5 fall=1
 meas tran t_trip when v(cmp)=0.6 rise=1 td=t_rel
 let ramp = (t_trip - t_rel) * 1e6
@@ -121,7 +123,7 @@ set ramp_cool = "$&ramp"
 reset
 option temp = $slope_high
 stop when v(cmp) > 0.9
-tran 2n 22u
+tran 2n 26u
 meas tran t_rel  when v(xdut.rst)=0.5 fall=1
 meas tran t_trip when v(cmp)=0.6 rise=1 td=t_rel
 let ramp = (t_trip - t_rel) * 1e6

@@ -66,9 +66,9 @@ reset
 option temp = $run_temp
 stop when v(cmp) > 0.85
 if $ripple_mv > 0
-  tran 1n 22u
+  tran 1n 26u
 else
-  tran 2n 22u
+  tran 2n 26u
 end
 let rst_local = v(xdut.rst) - v(vss)
 let cmp_local = v(cmp) - v(vss)
