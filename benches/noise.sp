@@ -49,6 +49,7 @@ Rsense sense 0 1g
 * check comparator's own offset in the control block below. The check
 * comparator draws its current from the macro's rail vdda_f, because on the
 * follower the last trip sweep lost convergence at ss_cold.
+* Its VDDD stage stays on the bench's VDDD, without the macro's VDDD filter.
 
 Ethreshold thr 0 xdut.xafe.xafe.vbe 0 1
 Vinput     inp thr dc 0 ac 1

@@ -13,7 +13,7 @@
 xcore       vdda_f VSS vbp vbpc ota_out                              ptat_core
 xref        vdda_f VSS vbp vbpc vbe                                  vbe_ref
 xramp       vdda_f VDDD VSS vbp vbpc rst trim0 trim1 trim2 trim3 trim4 ramp ramp_gen
-xcomparator vdda_f VDDD VSS vbp vbpc ramp vbe cmp                    comparator
+xcomparator vdda_f vddd_c VSS vbp vbpc ramp vbe cmp                  comparator
 
 * filtered analog rail
 * Every block sits on vdda_f, so each source and well biased from vbp and
@@ -23,6 +23,15 @@ xcomparator vdda_f VDDD VSS vbp vbpc ramp vbe cmp                    comparator
 xr_rail  VDDA   vdda_f VSS rppd     w=1e-6  l=38e-6 m=1 b=0
 xc_rail1 vdda_f VSS        cap_cmim w=27e-6 l=27e-6 m=1
 xc_rail2 vdda_f VSS        cap_cmim w=27e-6 l=27e-6 m=1
+
+* filtered VDDD of the comparator's second stage
+* The first output inverter's threshold follows VDDD while y, held mostly by
+* capacitance to VSS, does not, so each VDDD ripple edge could set the trip.
+* 10 kOhm and 2.2 pF take 50 MHz ripple down about tenfold; the stage draws
+* a few uA, so the drop stays near 20 mV.
+xr_dig   VDDD   vddd_c VSS rppd     w=1e-6  l=38e-6 m=1 b=0
+xc_dig1  vddd_c VSS        cap_cmim w=27e-6 l=27e-6 m=1
+xc_dig2  vddd_c VSS        cap_cmim w=27e-6 l=27e-6 m=1
 
 * estimated wire loads
 * The drawn core's extraction holds its own nets, ota_out among them, so
