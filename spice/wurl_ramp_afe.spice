@@ -42,6 +42,10 @@ xw_ramp  ramp  VSS cparasitic c=25f
 xw_vbe   vbe   VSS cparasitic c=25f
 xw_rst   rst   VSS cparasitic c=15f
 xw_cmp   cmp   VSS cparasitic c=10f
+* The rails run at 0.15 fF/um: vdda_f about 400 um to all four blocks,
+* vddd_c about 200 um from its filter to the comparator's VDDD row.
+xw_vdda_f vdda_f VSS cparasitic c=60f
+xw_vddd_c vddd_c VSS cparasitic c=30f
 .ends wurl_ramp_afe_open
 
 * ----------------------------------------------------------------------------
