@@ -38,11 +38,9 @@ Rt4    vddd    t4 1k
 * The operating point needs a shunt from every node. From all zeros the
 * HBTs' self-heating gets NaN on the first iteration, and with the cells in
 * the matrix gmin and source stepping then fail; 1e12 ohm still fails, 1e11
-* converges. With the rail filters in the front end, 1e11 stopped the run at
-* 0.69 us on "timestep too small" at the start pin, and 1e10 runs through.
-* The shunts draw about 0.2 uA from the supplies at tt, ten times the
-* 0.022 uA measured at 1e11, about 0.4 % of the figure, on the high side.
-.option rshunt=1e10
+* converges. The shunts draw about 0.02 uA from the supplies at tt, about
+* 0.05 % of the figure, on the high side.
+.option rshunt=1e11
 
 * pin lines
 xw_rstn  rst_n 0 cparasitic c=20f
