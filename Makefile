@@ -175,19 +175,23 @@ crossings: views
 # its figure fails the target. signoff's own status is ignored, because the
 # table lists every such run.
 
+# crossings/crossings.toml reads the deck from build/ripple_phases whatever
+# RIPPLE_OUT is.
+
 RIPPLE_OUT  := build/ripple_phases
+RIPPLE_DECK := build/ripple_phases/ripple_run.sp
 RIPPLE_SIM  := signoff sim crossings/crossings.toml ripple_run
 RIPPLE_JOBS ?= 4
 
 .PHONY: ripple-phases
 
-$(RIPPLE_OUT)/ripple_run.sp: benches/ripple.sp crossings/ripple_run.ctl
-	@mkdir -p $(RIPPLE_OUT)
+$(RIPPLE_DECK): benches/ripple.sp crossings/ripple_run.ctl
+	@mkdir -p $(dir $@) $(RIPPLE_OUT)
 	sed '/^\.control$$/,$$d' $< > $@
 	@grep -q '^xdut ' $@ || { echo "ripple.sp has no circuit ahead of its control block"; rm -f $@; exit 1; }
 	cat crossings/ripple_run.ctl >> $@
 
-ripple-phases: views $(RIPPLE_OUT)/ripple_run.sp
+ripple-phases: views $(RIPPLE_DECK)
 	-signoff sim signoff/wurl_ramp.toml model --corner $(subst $(space),$(comma),$(MAIN_CORNERS)) --samples 0 -j 3 \
 	    --out $(RIPPLE_OUT)/model > $(RIPPLE_OUT)/model.log 2>&1
 	@status=0; for corner in $(MAIN_CORNERS); do \
