@@ -419,3 +419,84 @@ mean + 3σ of 27.87 at ff_hot, also within the range. The samples at ss_cold
 and ff_hot are run outside CI, which holds the 16 samples at tt only
 (trim_code_spare_mismatch). The target took 54.7 CPU-minutes (18.5, 18.7
 and 17.5 at tt, ss_cold and ff_hot, the sum of its ngspice runs).
+
+11. Ripple at each corner's own code
+====================================
+
+``make ripple-phases`` runs the ripple bench at each corner's own
+first-insertion code, which it reads from a run of the model bench at that
+corner: 14, 8 and 21 at tt, ss_cold and ff_hot. Each corner gets sixteen
+phases 22.5 degrees apart, four more 5.625 degrees either side of the two
+neighbours whose shifts differ most, the quiet run and two slope runs 4 K
+apart, each a run of its own, and then the supply bench at the same code.
+The shift is converted to K with the corner's own slope.
+
+The target ran on 0bf66e7, before the rail filters, at tt in full and at
+ss_cold without its fine phases, with the core extracted and the other
+leaves as schematics. Its shifts in ns are listed below.
+
+=====  ======  =======
+Phase  tt      ss_cold
+=====  ======  =======
+0      6.1     9.2
+22.5   7.0     10.4
+45     5.8     11.6
+67.5   5.5     12.8
+90     -0.8    14.0
+112.5  0.3     15.1
+135    1.4     16.1
+157.5  2.5     16.1
+180    2.5     15.5
+202.5  2.7     15.4
+225    2.9     15.1
+247.5  3.1     11.1
+270    3.4     10.8
+292.5  3.7     5.7
+315    4.2     6.8
+337.5  5.1     8.0
+=====  ======  =======
+
+The fine phases at tt were 61.875, 73.125, 84.375 and 95.625 degrees, with
+5.6, 5.4, -1.1 and -0.6 ns. The slopes were 0.0574 and 0.0921 us/K, so the
+worst shifts were 0.122 K at tt (22.5 degrees) and 0.175 K at ss_cold (135
+degrees). Eight phases at ff_hot, run apart from the target, gave -3.16 to
++2.97 ns at 0.0338 us/K, 0.094 K (WURL-RAMP design failures, section 25).
+
+On the design with both rail filters the target was started, and its runs
+were stopped so that the CI run of section 12 had the machine. The runs it
+and the runs of section 25 of the design failures made are listed below,
+core extracted.
+
+=======  ====  ===============================================  ========  ===============
+Corner   Code  Phases (degrees)                                 Shift     Worst
+=======  ====  ===============================================  ========  ===============
+tt       14    0, 22.5, 45                                      -1.9 to   0.035 K
+                                                                -2.0 ns
+ss_cold  8     67.5                                             -1.2 ns   0.013 K
+ff_hot   21    0, 22.5, 45, 56.25, 67.5, 90, 135, 180, 225,     -1.62 to  0.057 K
+               270, 315                                         -1.92 ns
+=======  ====  ===============================================  ========  ===============
+
+The runs at tt and ss_cold are on 122ef4a, and those at ff_hot on 6c509ca,
+which lacks only the 60 fF and 30 fF wire loads on the two filtered rails.
+The phases that gave the worst shift before the filters (22.5 degrees at
+tt, 67.5 degrees at ss_cold with the analog rail filtered alone, 61.875 to
+67.5 degrees at ff_hot) are among them, but the sixteen phases and their
+fine phases were not run on this design at any corner, so the case stays in
+``signoff/pending`` (ripple_margin). The supply runs at each corner's own
+code were not made either, except at ss_cold on 90c96c8 (0.000 K at code 8).
+
+12. CI run of the trim, the redrawn core and the rail filters
+=============================================================
+
+The CI run on a clean clone of 122ef4a ended SIGNOFF PASS for the drawn
+core's configuration and SIGNOFF FAIL for the macro's, where 17 of 22 rows
+passed. supply_current gave no figure, because the current bench stopped on
+"timestep too small" at a clock edge (design failures, section 26).
+ripple_shift at ss_cold and conversion_time_cold gave none because their
+runs had not finished after signoff's 30 minutes, and trim_error_mismatch
+and trim_code_spare_mismatch none because mismatch samples 6 and 9 found no
+transient operating point in the model bench's block deck (design failures,
+section 27). Every other row was met, with the figures of the README's
+results. Two earlier CI runs on 0c45020 and 99026d0 were stopped once the
+current bench had failed in them.

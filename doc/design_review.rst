@@ -476,3 +476,118 @@ extracted, as signoff simulates them.
        against the reference, where its own end would have passed it.
      - startup row at every corner; the planted start-up fault; the
        crossings, section 8
+
+7. Fourth review
+================
+
+A review of main at 8f08b5f, with a clean-clone CI run and short runs of its
+own, found every row met at every corner and two margins that a design
+review would not pass: the trim ran out of codes over mismatch at the fast
+corner, and the ripple shift over eight phases sat within 10 % of its row at
+ff_hot and ss_cold. It also asked for the core to be drawn again with the
+matching of the plan. The rows below are its repairs. Extracted means the
+drawn core's extracted netlist with the other leaves from their schematics,
+as signoff simulates them, and model the Verilog-A model fitted to block
+runs of the same corner and draw.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R3.3
+     - The kit draws each npn13G2 instance's area on its own, so σ(ΔVBE)
+       is near 2.7 mV and the first-insertion code moves by about 2.5
+       codes per σ. The corners used codes 6 to 27 of 31, and at ff_hot
+       three of CI's 16 draws picked code 31, while mismatch ran at tt only.
+     - serious
+     - The trim unit is 0.267 pF and C0 4 × 1.10 pF, so the 32 codes span
+       0.55 to 1.55 of the former mid-scale and the nominal codes are 14,
+       8 and 21 (design failures, section 24). Over CI's 16 draws the codes
+       are 11 to 15, 6 to 9 and 18 to 23 at tt, ss_cold and ff_hot, at
+       least six codes from either end, and the highest mean + 3σ is 25.35
+       at ff_hot (``make trim-samples`` at eafa43b, model).
+       In the CI run of 122ef4a the codes are 14, 8 and 21 with 14, 8 and
+       10 codes to spare, and trim_error is 0.452, 0.431 and 0.442 K
+       (model). Mismatch samples 6 and 9 of that run found no transient
+       operating point in the block deck, so trim_code_spare_mismatch gave
+       no figure there and stays open.
+     - trim_code_spare at every corner and trim_code_spare_mismatch at tt;
+       ``make trim-samples``; the crossings, section 10
+   * - R3.8
+     - The core's rppd units had a dummy at each end of the string only,
+       against the plan's interleaving, and the OTA's sinks and loads were
+       drawn as single devices.
+     - minor
+     - Every rppd unit now stands between dummies tied to VSS. The sinks
+       MN1 and MN2 are each two half-width units stacked A B B A, and the
+       loads MLA and MLB a cross-coupled quad of such units. R3.3 took a
+       larger trim unit rather than more npn instances, so the 1:8 array
+       is unchanged. ``signoff/ptat_core.toml`` passes DRC, LVS (83
+       devices) and core_phase_margin, 64.3 to 64.7° over the three
+       corners, and its planted fault is still caught as LU.b (CI run of
+       122ef4a, extracted). The core measures 146.3 by 104.9 µm, and
+       ``doc/ptat_core_layout.png`` is redrawn.
+     - ptat_core configuration: drc, lvs, core_phase_margin and its fault
+   * - R3.7
+     - Over eight phases at code 16 the ripple shift was 0.116, 0.179 and
+       0.183 K at tt, ss_cold and ff_hot (make crossings on c9aa232),
+       against the review's 0.1 K.
+     - serious
+     - At each corner's own code on 0bf66e7 it was 0.122, 0.175 and
+       0.094 K. Two causes were found and cut (design failures, section
+       25). The VDDA-to-VSS ripple reached the core's emitter nodes by
+       several paths from VDDA, and the four analog blocks now share one
+       rail filtered against VSS by 10 kΩ and 2.2 pF. The trip locked onto
+       the VDDD ripple edges at the comparator's y node, and the
+       comparator's VDDD stage now has its own filter of the same size.
+       With both filters the shift at each corner's own code is 0.035 K
+       at tt over three phases, 0.013 K at ss_cold at 67.5 degrees and
+       0.057 K at ff_hot over eleven phases (the crossings, section 11,
+       extracted). The sixteen-phase run was not made on this design, so
+       ripple_margin stays in ``signoff/pending``. Three attempts at ff_hot
+       before the filter are in the design failures, section 25.
+     - ``make ripple-phases``; the crossings, section 11; ripple_shift row
+       at every corner
+   * - DR14
+     - A filtered supply for the core alone would put its drop, which moves
+       with temperature and does not trim out, onto the gate drive of the
+       copies in ramp_gen, vbe_ref and the comparator's tail.
+     - serious
+     - The filtered rail vdda_f feeds the core, vbe_ref, ramp_gen and the
+       comparator's first stage as one net, so every source and well biased
+       from vbp and vbpc sits on it. Its drop is 90 mV at ss_cold and
+       3.0 V. The quiet trip time at ss_cold did not move with the filter,
+       and supply_shift at ss_cold is 0.000 K at code 8 (signoff sim of
+       the supply bench on 90c96c8, extracted).
+       Start-up at ss_cold rose from 3.11 to 3.67 us (signoff sim of the
+       startup bench on 6c509ca, extracted).
+     - supply_shift row at every corner; supply runs of
+       ``make ripple-phases`` at each corner's own code
+   * - DR19
+     - The ripple and supply decks held the trim at code 16, while the
+       corners pick their own codes, so a margin shown at code 16 held for
+       no part at ss_cold.
+     - serious
+     - Both decks take the code as a parameter, 16 by default, which the
+       rows of CI keep. ``make ripple-phases`` reads each corner's
+       first-insertion code from a run of the model bench at that corner
+       and runs the phases, the quiet and slope runs and the supply bench
+       at that code: 14, 8 and 21 at tt, ss_cold and ff_hot. The code is
+       printed in each corner's table and named in the crossings.
+     - ``make ripple-phases``; the crossings, section 11
+   * - DR20
+     - At ff_hot the shift stepped by 6 ns between 180 and 225 degrees and
+       still fell there, so eight phases could miss the worst.
+     - serious
+     - The phase run takes sixteen phases 22.5 degrees apart and four more
+       5.625 degrees either side of the two neighbours whose shifts differ
+       most, and a run without its figure fails the target.
+       The target ran in full at tt on 0bf66e7, where the fine phases
+       found the step between 73.1 and 84.4 degrees (the crossings,
+       section 11).
+     - ``make ripple-phases``; pytest of the phase choice

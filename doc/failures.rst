@@ -472,3 +472,106 @@ codes 11 to 15, 6 to 9 and 18 to 23 at tt, ss_cold and ff_hot, with at
 least six codes left at either end (WURL-RAMP crossings, section 10). A
 code now moves the count by about 22, against 14 before, and the second
 insertion takes out the residue.
+
+25. Ripple at each corner's own code
+====================================
+
+The ripple runs at each corner's own first-insertion code on 0bf66e7 (core
+extracted) gave 0.122 K at tt over 20 phases (code 14), 0.175 K at ss_cold
+over 16 (code 8) and 0.094 K at ff_hot over eight (code 21), against the
+review's 0.1 K. The shift had two parts, which the runs below took apart.
+
+At ss_cold the shift was large at every phase (5.7 to 16.1 ns). AC runs of
+the ripple deck in reset, VDDA driven against a quiet VSS, showed about
+2.6 % of the VDDA-to-VSS ripple on the core's emitter nodes na and nb at
+50 MHz, entering by several paths that all start at VDDA. Setting the branch
+cascodes' drain junctions to zero area removed 14 % of it, holding vbp to
+VDDA 28 %, and holding vbpc to VSS 37 %, while holding vbpc to VDDA added
+13 %, as the 1 pF of section 10 did. No path could be cut on its own, so the
+four analog blocks now share one rail, vdda_f, fed from VDDA through a
+10 kΩ rppd and held to VSS by 2.2 pF of MIM. The ripple on na and nb falls
+about tenfold, and the ripple between the comparator's inputs from 0.44 %
+to 0.046 %. Every source and well biased from vbp and vbpc sits on the same
+rail, so the 90 mV drop at ss_cold and 3.0 V stays out of their gate drive
+(the quiet trip time did not move, and supply_shift at code 8 is 0.000 K).
+Seven phases at ss_cold gave -6.9 to +0.7 ns, 0.075 K.
+
+At ff_hot the shift was a sawtooth of 6.1 ns peak to peak whose sign turned
+with phase. The trip locked onto the rising VDDD edges at the comparator's
+y node. Near the trip y is held mostly by capacitance to VSS and follows
+only about 0.3 of a VDDD step, while the first output inverter's threshold
+follows VDDD, so a rising edge lifted the threshold past y and the chain
+fired on that edge. In a waveform run at 135 degrees a 190 mV step lifted y
+by 55 mV and n1 snapped from 0.29 to 0.89 V. With the second stage and
+output of 8b1aa63 the sawtooth was 4.10 ns peak to peak, without the
+comparator's wire loads 3.38 ns, and without the plate ties 6.22 ns, so the
+rework of section 19 and its wire loads set it and the ties do not. With
+the analog rail filtered alone, the sawtooth stayed and moved by about
+-3 ns, so 19 phases gave -6.91 to +0.47 ns, 0.204 K, above the 0.2 K row. The
+comparator's VDDD stage now has its own filter, a 10 kΩ rppd and 2.2 pF of
+MIM from VDDD, and eleven phases at ff_hot gave -1.62 to -1.92 ns, 0.057 K.
+
+The attempts at ff_hot under this review are listed below, with the ripple
+runs at code 21 and the slope of 0.0338 us/K.
+
+==================================================  ===================  ======================================
+Attempt                                             Worst shift          Other effect, kept or not
+==================================================  ===================  ======================================
+1  First output inverter skewed toward VDDD         -4.91 ns at code 27  comparator_delay 30.8 ns; kept
+                                                    (from -6.45 ns);     (410c442)
+                                                    0.094 K, 8 phases
+                                                    at code 21
+2  y's 1.2 fF wire load to VDDD instead of VSS      -3.03 ns over four   none; not kept
+                                                    phases
+3  4 fF MIM from y to VDDD                          2.47 ns, 0.073 K     comparator_delay 43.4, 46.5 and
+                                                                         40.3 ns at tt, ss_cold and ff_hot,
+                                                                         over its 40 ns row; not kept
+4  VDDD stage of the comparator behind 10 kΩ and    -1.92 ns, 0.057 K    comparator_delay 30.3 ns, spread
+   2.2 pF, with the analog rail filtered            over 11 phases       7.7 ns, noise 0.0905 K; kept
+==================================================  ===================  ======================================
+
+The filters cost 2 916 µm² of MIM and 0.56 us of start-up at ss_cold
+(3.11 to 3.67 us), which the start-up injector's charge of the whole vbp
+line through the rail's 10 kΩ probably explains, though that was not run
+apart. At ss_cold the filtered rail is the eighth attempt, after the seven of
+section 10.
+
+With both filters, the runs of WURL-RAMP crossings, section 11, gave
+0.035 K at tt over three phases, 0.013 K at ss_cold at 67.5 degrees and
+0.057 K at ff_hot over eleven phases, each at the corner's own code. The
+sixteen phases were not run on this design, so ripple_margin stays in
+``signoff/pending`` until they are.
+
+26. Current bench stopped at a clock edge
+=========================================
+
+On the front end of this issue the current bench stopped with "timestep too
+small" at 0.69 us, at the start pin, in the CI run of 0c45020, where the
+deck of c9aa232 had run through. Copies of the deck run by hand to 1.6 to
+3 us each stopped at a rising clock edge, between 0.19 and 1.94 us, with
+the trouble reported at the clock pin, the start pin, the clock pin cell or
+an npn of the core: node shunts of 1e11 and 1e10 ohm, reltol 1e-4 and
+3e-4, a 1 ns maximum step, itl4 raised to 100, trapezoidal and first-order
+integration, abstol 1e-10 and 1e-13, a tanh-shaped clock without
+breakpoints, both rail filters removed, and the filters' rppd as ideal
+resistors. The deck and leaves of c9aa232, run the same way on this
+machine, passed 2.5 us. The run without the rail filters stopped too, so
+the redrawn core, the larger trim or the skewed output inverter sets it,
+alone or together, and which one was not run apart. The bench
+keeps its 1e11 ohm shunt and 2 ns step, supply_current is not measured, and
+the row stands in ``signoff/pending`` with the last figure of c9aa232.
+
+27. Slow and unconverged runs on the present front end
+======================================================
+
+In the CI run of 122ef4a the ripple bench at ss_cold (five runs in series at
+code 16) had used 23 CPU-minutes when signoff stopped it at 30 minutes,
+where the whole bench took 18.5 CPU-minutes at c9aa232, and the conversion
+at ss_cold took about 23 CPU-minutes against 10.2. The ripple runs of
+``make ripple-phases`` at ss_cold took about 10 CPU-minutes each on 0bf66e7
+already, before the rail filters, so the larger trim or the redrawn core
+slowed them, and which of the two was not run apart. Mismatch samples 6 and
+9 of the model bench stopped in the same run with "Transient op failed,
+timestep too small" in the block deck, which all 16 samples had passed at
+eafa43b before the rail filters. Neither fault is fixed, and the rows they
+leave without a figure stand in ``signoff/pending``.
