@@ -498,5 +498,7 @@ runs had not finished after signoff's 30 minutes, and trim_error_mismatch
 and trim_code_spare_mismatch none because mismatch samples 6 and 9 found no
 transient operating point in the model bench's block deck (design failures,
 section 27). Every other row was met, with the figures of the README's
-results. Two earlier CI runs on 0c45020 and 99026d0 were stopped once the
+results, and the faults check caught all three planted faults. The run
+took 47.5 minutes and 258 CPU-minutes, over the 200 that a 2-core landing
+allows. Two earlier CI runs on 0c45020 and 99026d0 were stopped once the
 current bench had failed in them.

@@ -62,7 +62,8 @@ The last CI run, on a clean clone of commit 122ef4a on 2026-12-26 (`.ci/run`,
 which calls `signoff run` on both configurations), ended SIGNOFF FAIL. The
 drawn core's configuration ended SIGNOFF PASS (DRC clean, LVS matched,
 core_phase_margin 64.3 to 64.7°, its planted fault caught by DRC as LU.b).
-In the macro's configuration 17 of 22 rows passed, and five gave no figure:
+The macro's faults check caught all three planted faults. In its spec
+check 17 of 22 rows passed, and five gave no figure:
 supply_current, because the current bench stopped on "timestep too small"
 at 0.69 µs, at a clock edge (WURL-RAMP design failures, section 26),
 ripple_shift at ss_cold and conversion_time_cold, whose runs had not
@@ -178,8 +179,11 @@ the redrawn core and the rail filters, on 8 cores with one thread a run. In
 the run of section 2 the ripple run at ss_cold and the cold conversion ran
 for 30 minutes without finishing, and a conversion at ss_cold took about
 23 CPU-minutes against 10.2 before, so the present front end is slower at
-ss_cold and the total below no longer holds. The CI run of c9aa232 took
-49.2 minutes and 150.8 CPU-minutes, builds and pytest included.
+ss_cold and the total below no longer holds. The run of section 2 took
+47.5 minutes and 258 CPU-minutes (user and system time of `.ci/run`), over
+the 200 CPU-minutes that a 2-core landing allows, with the three runs that
+signoff stopped at 30 minutes counted. The CI run of c9aa232 took 49.2
+minutes and 150.8 CPU-minutes, builds and pytest included.
 
 | Bench | Runs | CPU-minutes (c9aa232) |
 |---|---|---|
