@@ -186,12 +186,13 @@ RIPPLE_JOBS ?= 4
 .PHONY: ripple-phases
 
 $(RIPPLE_DECK): benches/ripple.sp crossings/ripple_run.ctl
-	@mkdir -p $(dir $@) $(RIPPLE_OUT)
+	@mkdir -p $(dir $@)
 	sed '/^\.control$$/,$$d' $< > $@
 	@grep -q '^xdut ' $@ || { echo "ripple.sp has no circuit ahead of its control block"; rm -f $@; exit 1; }
 	cat crossings/ripple_run.ctl >> $@
 
 ripple-phases: views $(RIPPLE_DECK)
+	@mkdir -p $(RIPPLE_OUT)
 	-signoff sim signoff/wurl_ramp.toml model --corner $(subst $(space),$(comma),$(MAIN_CORNERS)) --samples 0 -j 3 \
 	    --out $(RIPPLE_OUT)/model > $(RIPPLE_OUT)/model.log 2>&1
 	@status=0; for corner in $(MAIN_CORNERS); do \
