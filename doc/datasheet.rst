@@ -70,7 +70,8 @@ Supply ripple between VDDA and VSS reached the core's emitter nodes by
 several paths, and VDDD ripple set the instant at which the comparator's
 first output inverter switched. Both are filtered at about 7 MHz inside the
 macro. Every source and well biased from vbp and vbpc sits on the one rail
-vdda_f, so the filter's drop (90 mV at ss_cold and 3.0 V) reaches the core
+vdda_f, so the filter's drop (90 mV at ss_cold and 3.0 V, operating point of
+the conversion bench in the CI run of 122ef4a, extracted) reaches the core
 and its copies alike and does not move the reading.
 
 2. Pins

@@ -575,3 +575,14 @@ slowed them, and which of the two was not run apart. Mismatch samples 6 and
 timestep too small" in the block deck, which all 16 samples had passed at
 eafa43b before the rail filters. Neither fault is fixed, and the rows they
 leave without a figure stand in ``signoff/pending``.
+
+28. Bench windows too short for code 16 at ss_cold
+==================================================
+
+With the larger trim unit, code 16 at ss_cold trips about 22.4 us into the
+ripple and supply runs, and the supply bench at ss_cold gave no figure in its
+22 us window (signoff sim on 90c96c8, extracted). The code_linearity window
+of 12 us left 0.13 us after code 31 reached 0.25 V, and the conversion's
+21.6 us window 0.3 us after done. The windows are now 26, 14 and 24 us, and
+each run still ends at its stop condition, so the longer window costs
+nothing where the ramp trips earlier.
