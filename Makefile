@@ -142,12 +142,14 @@ pending:
 # Crossings, outside CI
 # -----------------------------------------------------------------------------
 # Each block's shortest bench at the corners that the specification's ranges
-# allow beyond the signed-off three, the model's SOA warnings at ff_hot, a
-# 100 us VDDA ramp and VDDD 100 us after VDDA. Every run prints into
-# build/crossings/crossings.log.
+# allow beyond the signed-off three, the start-up bench also at the other
+# crossings of 3.0 and 3.6 V with -40 and 125 C, the model's SOA warnings at
+# ff_hot, a 100 us VDDA ramp and VDDD 100 us after VDDA. Every run prints
+# into build/crossings/crossings.log.
 
 CROSSING      := signoff sim crossings/crossings.toml -j 2
 CROSS_CORNERS := ss_hot ff_cold ff_hot_3v0 sf fs ff_wcs_passives ss_bcs_passives
+RAMP_CORNERS  := ff_cold_3v0 ss_cold_3v6 ss_hot_3v6 tt_cold_3v0 tt_cold_3v6 tt_hot_3v0 tt_hot_3v6
 MAIN_CORNERS  := tt ss_cold ff_hot
 comma         := ,
 space         := $(empty) $(empty)
@@ -157,11 +159,12 @@ crossings: views
 	for corner in $(CROSS_CORNERS); do \
 	    $(CROSSING) startup loop comparator_delay code_linearity conversion --corner $$corner --out build/crossings/$$corner || exit 1; \
 	done; \
+	$(CROSSING) startup --corner $(subst $(space),$(comma),$(RAMP_CORNERS)) --out build/crossings/ramps || exit 1; \
 	$(CROSSING) startup conversion --corner ff_hot_soa --out build/crossings/soa || exit 1; \
 	$(PYTHON) -m wurl_ramp.soa_report build/crossings/soa || exit 1; \
 	for corner in $(MAIN_CORNERS); do \
 	    $(CROSSING) startup --corner $$corner --at tramp=1e-4 --out build/crossings/slow_ramp_$$corner || exit 1; \
-	    $(CROSSING) startup --corner $$corner --at vddd_delay=1e-4 --out build/crossings/vddd_late_$$corner || exit 1; \
+	    $(CROSSING) startup --corner $$corner --at tramp=1u --at vddd_delay=1e-4 --out build/crossings/vddd_late_$$corner || exit 1; \
 	done; } 2>&1 | tee build/crossings/crossings.log
 
 # -----------------------------------------------------------------------------
@@ -270,9 +273,9 @@ startup-samples: views
 
 startup-half-on: views
 	@mkdir -p $(STARTUP_OUT)
-	-$(CROSSING) startup --corner $(STARTUP_RUNS) --at hold=10u \
+	-$(CROSSING) startup --corner $(STARTUP_RUNS) --at tramp=1u --at hold=10u \
 	    --out $(STARTUP_OUT)/half_on > $(STARTUP_OUT)/half_on.log 2>&1
-	-$(CROSSING) startup --corner $(STARTUP_RUNS) --at hold=10u --at released=0 \
+	-$(CROSSING) startup --corner $(STARTUP_RUNS) --at tramp=1u --at hold=10u --at released=0 \
 	    --out $(STARTUP_OUT)/held > $(STARTUP_OUT)/held.log 2>&1
 	$(PYTHON) -m wurl_ramp.startup_checks half-on $(STARTUP_OUT)/half_on.md --corners $(STARTUP_RUNS) \
 	    --released $(STARTUP_OUT)/half_on --held $(STARTUP_OUT)/held

@@ -6,25 +6,28 @@
 .include $ROOT/spice/wurl_ramp_afe.spice
 .include $ROOT/benches/afe_harness.inc
 
-.param tramp      = 1u
+.param tramp      = 0
+.param ramp       = {tramp > 0 ? tramp : 1u}
 .param vddd_delay = 0
 .param hold       = 0
 .param released   = 1
-.csparam ramp_end = {tramp}
-.csparam vddd_on  = {vddd_delay}
-.csparam settle_from = {tramp + hold}
-.csparam run_end  = {max(tramp + hold, vddd_delay + 1u) + 20u}
+.csparam ramp_alone  = {tramp}
+.csparam vddd_on     = {vddd_delay}
+.csparam settle_from = {ramp + hold}
+.csparam run_end     = {max(ramp + hold, vddd_delay + 1u) + 20u}
 
 * ----------------------------------------------------------------------------
 * Supplies and pins
 * ----------------------------------------------------------------------------
-* Every node starts at zero with VDDA, which ramps in tramp. VDDD is up
-* from the start and holds the ramp in reset, as the sequencer does. make
-* crossings also runs a 100 us ramp, and VDDD rising 100 us after VDDA
-* (vddd_delay), when the ramp clamp alone holds the ramp. The dc values
-* serve the reference operating point only.
+* Every node starts at zero with VDDA, which ramps linearly in ramp. With
+* tramp = 0 the run repeats for VDDA ramps of 1, 3, 5, 10 and 20 us, and
+* startup_us is the worst of them; any other tramp runs that ramp alone
+* (make crossings also runs 100 us). VDDD is up from the start and holds the
+* ramp in reset, as the sequencer does, or rises vddd_delay after VDDA, when
+* the ramp clamp alone holds the ramp. The dc values serve the reference
+* operating point only.
 
-VA   vdda   0 dc {vdd} pwl(0 0 {tramp} {vdd})
+VA   vdda   0 dc {vdd} pwl(0 0 {ramp} {vdd})
 VD   vddd   0 dc {vddd} pwl(0 {vddd_delay > 0 ? 0 : vddd} {max(vddd_delay, 1n)} {vddd_delay > 0 ? 0 : vddd}
 +                 {max(vddd_delay, 1n) + 1u} {vddd})
 Vlo  code_0 0 0
@@ -105,8 +108,8 @@ xr_msm d_msm sux_r 0       0 sg13_hv_nmos w=0.3u l=10u ng=1 m=1
 * operating point. The buffer keeps the OTA's output current out of the
 * replica.
 
-Vhold_on hold_on 0 dc 0 pwl(0 {hold > 0 ? 1 : 0} {tramp + hold} {hold > 0 ? 1 : 0}
-+                         {tramp + hold + 10n} {released ? 0 : (hold > 0 ? 1 : 0)})
+Vhold_on hold_on 0 dc 0 pwl(0 {hold > 0 ? 1 : 0} {ramp + hold} {hold > 0 ? 1 : 0}
++                         {ramp + hold + 10n} {released ? 0 : (hold > 0 ? 1 : 0)})
 Ihold    vhold   0 dc 0
 xh1      vhold   vhold rail_r rail_r sg13_hv_pmos w=5u l=45u ng=1 m=1
 xh2      vhold   vhold rail_r rail_r sg13_hv_pmos w=5u l=45u ng=1 m=1
@@ -157,9 +160,33 @@ set ref_balance_mv = "$&balance_op"
 option rshunt=1e30
 
 let half_ref = $i_ref / 2
-alter ihold dc = $&half_ref
+set half_ref = "$&half_ref"
 
-tran 5n $&run_end 0 20n uic
+* ----------------------------------------------------------------------------
+* Ramps
+* ----------------------------------------------------------------------------
+* Each ramp reloads the deck with its own tramp, which keeps the mismatch
+* draw of the reference.
+
+if ramp_alone > 0
+  let ramp_us = ramp_alone * 1e6
+  set ramps = ( "$&ramp_us" )
+else
+  set ramps = ( 1 3 5 10 20 )
+end
+
+set startup_worst = 0
+set final_error_worst = 0
+set start_branch_worst = 0
+set own_end_worst = 0
+set ramp_unpowered_worst = 0
+
+foreach ramp_us $ramps
+  let tramp_s = $ramp_us * 1e-6
+  alterparam tramp = $&tramp_s
+  reset
+  alter ihold dc = $half_ref
+  tran 5n $&run_end 0 20n uic
 
 * ----------------------------------------------------------------------------
 * Settling
@@ -169,27 +196,27 @@ tran 5n $&run_end 0 20n uic
 * current still outside at the end has not settled. The ramp node must stay
 * below the 1.6 V junction limit while VDDD is down.
 
-let i_ref   = $i_ref
-let i_core  = @q.xdut.xafe.xafe.xcore.xq1.qnpn13g2[ic] + @q.xdut.xafe.xafe.xcore.xq1.qnpn13g2[ib]
+  let i_ref   = $i_ref
+  let i_core  = @q.xdut.xafe.xafe.xcore.xq1.qnpn13g2[ic] + @q.xdut.xafe.xafe.xcore.xq1.qnpn13g2[ib]
 * every device that sux drives injects into the core or its bias lines
-let i_start = abs(i(vr_msi)) + abs(i(vr_msv)) + abs(i(vr_msf))
-let i_start = i_start + abs(i(vr_mst)) + abs(i(vr_msc)) + abs(i(vr_msm))
-let last    = length(i_core) - 1
-let i_final = i_core[last]
+  let i_start = abs(i(vr_msi)) + abs(i(vr_msv)) + abs(i(vr_msf))
+  let i_start = i_start + abs(i(vr_mst)) + abs(i(vr_msc)) + abs(i(vr_msm))
+  let last    = length(i_core) - 1
+  let i_final = i_core[last]
 
-let settled = 0
-let settle_us = 1000
-if i_ref > 0
-  let error   = abs(i_core / i_ref - 1)
-  let outside = error gt 0.01
-  let exit    = vecmax(outside * vector(length(error)))
-  if exit < last
-    let step  = error[exit] - error[exit + 1]
-    let t_out = time[exit] + (time[exit + 1] - time[exit]) * (error[exit] - 0.01) / step
-    let settle_us = (t_out - settle_from) * 1e6
-    let settled = 1
+  let settled = 0
+  let settle_us = 1000
+  if i_ref > 0
+    let error   = abs(i_core / i_ref - 1)
+    let outside = error gt 0.01
+    let exit    = vecmax(outside * vector(length(error)))
+    if exit < last
+      let step  = error[exit] - error[exit + 1]
+      let t_out = time[exit] + (time[exit + 1] - time[exit]) * (error[exit] - 0.01) / step
+      let settle_us = (t_out - settle_from) * 1e6
+      let settled = 1
+    end
   end
-end
 
 * ----------------------------------------------------------------------------
 * Final state against the reference
@@ -197,48 +224,67 @@ end
 * A core that ends off its reference, or whose start-up branch still
 * conducts, has not started however flat its current is.
 
-let ref_model_pct    = $ref_model_pct
-let ref_balance_mv   = $ref_balance_mv
-let final_error_pct  = 100 * (i_final / max(i_ref, 1e-15) - 1)
-let start_branch_pct = 100 * i_start[last] / i_final
-let i_core_ua = i_final * 1e6
-let i_ref_ua  = i_ref * 1e6
+  let ref_model_pct    = $ref_model_pct
+  let ref_balance_mv   = $ref_balance_mv
+  let final_error_pct  = 100 * (i_final / max(i_ref, 1e-15) - 1)
+  let start_branch_pct = 100 * i_start[last] / i_final
 
-let startup_us = settle_us
-if settled = 0
-  let startup_us = 1000
-end
-if abs(ref_model_pct) > 30
-  let startup_us = 1000
-end
-if abs(ref_balance_mv) > 1.5
-  let startup_us = 1000
-end
-if abs(final_error_pct) > 2
-  let startup_us = 1000
-end
-if start_branch_pct > 0.05
-  let startup_us = 1000
+  let startup_us = settle_us
+  if settled = 0
+    let startup_us = 1000
+  end
+  if abs(ref_model_pct) > 30
+    let startup_us = 1000
+  end
+  if abs(ref_balance_mv) > 1.5
+    let startup_us = 1000
+  end
+  if abs(final_error_pct) > 2
+    let startup_us = 1000
+  end
+  if start_branch_pct > 0.05
+    let startup_us = 1000
+  end
+
+* The same settling against the run's own end gates nothing; it shows what
+* that older reference would pass.
+  let error_end = abs(i_core / i_final - 1)
+  let exit_end  = vecmax((error_end gt 0.01) * vector(length(error_end)))
+  let own_end_settle_us = (time[exit_end] - settle_from) * 1e6
+  let unpowered = time lt vddd_on
+  let ramp_unpowered_v = vecmax(v(xdut.xafe.xafe.ramp) * unpowered)
+
+  echo "final_error_pct_ramp$ramp_us = $&final_error_pct"
+  echo "start_branch_pct_ramp$ramp_us = $&start_branch_pct"
+  echo "startup_us_ramp$ramp_us = $&startup_us"
+
+* worst of the ramps
+  if startup_us > $startup_worst
+    set startup_worst = "$&startup_us"
+  end
+  if abs(final_error_pct) > abs($final_error_worst)
+    set final_error_worst = "$&final_error_pct"
+  end
+  if start_branch_pct > $start_branch_worst
+    set start_branch_worst = "$&start_branch_pct"
+  end
+  if own_end_settle_us > $own_end_worst
+    set own_end_worst = "$&own_end_settle_us"
+  end
+  if ramp_unpowered_v > $ramp_unpowered_worst
+    set ramp_unpowered_worst = "$&ramp_unpowered_v"
+  end
 end
 
+let i_ref_ua = $i_ref * 1e6
 echo "i_ref_ua = $&i_ref_ua"
-echo "ref_model_pct = $&ref_model_pct"
-echo "ref_balance_mv = $&ref_balance_mv"
-echo "i_core_ua = $&i_core_ua"
-echo "final_error_pct = $&final_error_pct"
-echo "start_branch_pct = $&start_branch_pct"
-echo "settle_us = $&settle_us"
-
-* The same settling against the run's own end, printed only to show what
-* that older reference would pass; it gates nothing.
-let error_end = abs(i_core / i_final - 1)
-let exit_end  = vecmax((error_end gt 0.01) * vector(length(error_end)))
-let own_end_settle_us = (time[exit_end] - settle_from) * 1e6
-echo "own_end_settle_us = $&own_end_settle_us"
-let unpowered = time lt vddd_on
-let ramp_unpowered_v = vecmax(v(xdut.xafe.xafe.ramp) * unpowered)
-echo "ramp_unpowered_v = $&ramp_unpowered_v"
-echo "startup_us = $&startup_us"
+echo "ref_model_pct = $ref_model_pct"
+echo "ref_balance_mv = $ref_balance_mv"
+echo "final_error_pct = $final_error_worst"
+echo "start_branch_pct = $start_branch_worst"
+echo "own_end_settle_us = $own_end_worst"
+echo "ramp_unpowered_v = $ramp_unpowered_worst"
+echo "startup_us = $startup_worst"
 rusage time
 .endc
 .end
