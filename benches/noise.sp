@@ -97,23 +97,26 @@ option temp = $base_temp
 * Trip point of the check comparator
 * ----------------------------------------------------------------------------
 * The output swings rail to rail over a few uV at the input, so the offset
-* is found by four sweeps, each 100 times finer around the last crossing,
-* and checked by an operating point. A sweep that finds no crossing leaves
-* the output at a rail there, which the post script refuses.
+* is found by three sweeps around the last crossing, of +-50 mV, +-0.5 mV
+* and +-5 uV, the last in 12.5 nV steps, and checked by an operating point.
+* Each sweep begins with an operating point of its own, which 50 nV from
+* the trip did not converge at ss_cold, so there is no finer fourth sweep.
+* A sweep that finds no crossing leaves the output at a rail there, which
+* the post script refuses.
 
 let trip_half = v(vddd) / 2
 set trip_half   = "$&trip_half"
 set trip_centre = 0
-set trip_span   = 0.05
-repeat 4
+foreach trip_span 0.05 5e-4 5e-6
   let trip_lo   = $trip_centre - $trip_span
   let trip_hi   = $trip_centre + $trip_span
   let trip_step = $trip_span / 100
+  if $trip_span < 1e-5
+    let trip_step = $trip_span / 400
+  end
   dc Vinput $&trip_lo $&trip_hi $&trip_step
   meas dc trip_x when v(check_out)=$trip_half rise=1
   set trip_centre = "$&trip_x"
-  let trip_next = $trip_span / 100
-  set trip_span = "$&trip_next"
 end
 alter Vinput dc = $trip_centre
 op

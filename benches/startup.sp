@@ -70,12 +70,14 @@ xr16 q15 rm  0 rppd w=1e-6 l=13e-6 b=0 m=1
 * Start-up device replica
 * ----------------------------------------------------------------------------
 * The extracted core numbers its devices anew, so the currents of the six
-* devices that sux drives are read from copies held at their terminal
-* voltages. The copies keep the sizes of MSI, MSV, MSF, MST, MSC and MSM,
-* and the drains on the core's rail are held at the filtered rail vdda_f.
+* devices that sux drives, and of the nbias lift MSL that its inverse sxb
+* drives, are read from copies held at their terminal voltages. The copies
+* keep the sizes of MSI, MSV, MSF, MST, MSC, MSM and MSL, and the terminals
+* on the core's rail are held at the filtered rail vdda_f.
 
 Erail  rail_r  0 xdut.xafe.xafe.vdda_f      0 1
 Esux   sux_r   0 xdut.xafe.xafe.xcore.sux   0 1
+Esxb   sxb_r   0 xdut.xafe.xafe.xcore.sxb   0 1
 Evbp   vbp_r   0 xdut.xafe.vbp              0 1
 Evbpc  vbpc_r  0 xdut.xafe.xafe.vbpc        0 1
 Enbias nbias_r 0 xdut.xafe.xafe.xcore.nbias 0 1
@@ -88,12 +90,14 @@ Vr_msf rail_r  d_msf 0
 Vr_mst rail_r  d_mst 0
 Vr_msc rail_r  d_msc 0
 Vr_msm pmir_r  d_msm 0
+Vr_msl nbias_r d_msl 0
 xr_msi d_msi sux_r 0       0 sg13_hv_nmos w=1u l=10u ng=1 m=1
 xr_msv d_msv sux_r 0       0 sg13_hv_nmos w=1u l=4u ng=1 m=1
 xr_msf d_msf sux_r nbias_r 0 sg13_hv_nmos w=1u l=4u ng=1 m=1
 xr_mst d_mst sux_r tail_r  0 sg13_hv_nmos w=2u l=4u ng=1 m=1
 xr_msc d_msc sux_r ncas_r  0 sg13_hv_nmos w=1u l=4u ng=1 m=1
 xr_msm d_msm sux_r 0       0 sg13_hv_nmos w=0.3u l=10u ng=1 m=1
+xr_msl d_msl sxb_r rail_r  rail_r sg13_hv_pmos w=0.3u l=20u ng=1 m=1
 
 * ----------------------------------------------------------------------------
 * Half-on hold
@@ -123,7 +127,7 @@ Rtemp tcorner 0 1meg
 .save v(xdut.xafe.xafe.ramp) v(tcorner) v(xdut.xafe.xafe.xcore.nb) v(xdut.xafe.xafe.xcore.nc) i(vreplica)
 .save v(xdut.xafe.xafe.xcore.na)
 .save @q.xdut.xafe.xafe.xcore.xq1.qnpn13g2[ic] @q.xdut.xafe.xafe.xcore.xq1.qnpn13g2[ib]
-.save i(vr_msi) i(vr_msv) i(vr_msf) i(vr_mst) i(vr_msc) i(vr_msm)
+.save i(vr_msi) i(vr_msv) i(vr_msf) i(vr_mst) i(vr_msc) i(vr_msm) i(vr_msl)
 
 .control
 set num_threads=1
@@ -198,9 +202,10 @@ foreach ramp_us $ramps
 
   let i_ref   = $i_ref
   let i_core  = @q.xdut.xafe.xafe.xcore.xq1.qnpn13g2[ic] + @q.xdut.xafe.xafe.xcore.xq1.qnpn13g2[ib]
-* every device that sux drives injects into the core or its bias lines
+* every device that sux or sxb drives injects into the core or its bias lines
   let i_start = abs(i(vr_msi)) + abs(i(vr_msv)) + abs(i(vr_msf))
   let i_start = i_start + abs(i(vr_mst)) + abs(i(vr_msc)) + abs(i(vr_msm))
+  let i_start = i_start + abs(i(vr_msl))
   let last    = length(i_core) - 1
   let i_final = i_core[last]
 

@@ -226,9 +226,9 @@ below were found and fixed.
      - The start-up bench's check that the start-up branch ends below
        0.05 % of the core current left out MST, the tail precharge.
      - serious
-     - The check sums every device that sux drives (MSI, MSV, MSF, MST, MSC
-       and MSM), read from replicas held at their terminal voltages because
-       the extracted core numbers its devices anew.
+     - The check sums every device that sux or its inverse sxb drives (MSI,
+       MSV, MSF, MST, MSC, MSM and MSL), read from replicas held at their
+       terminal voltages because the extracted core numbers its devices anew.
      - startup row; the planted start-up fault
    * - FC4
      - The conversion bench ran tt at 27 C twice, once for the row

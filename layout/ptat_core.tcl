@@ -45,8 +45,20 @@ set free_sizes {
     MNK      nmos   0.5    32
     MSS      pmos   1      18
     MSD      nmos   0.5    5
-    MSR      nmos   2      2
+    MSQ      pmos   1      18
+    MSX1     pmos   4      4
+    MSX2     pmos   4      4
+    MSY1     pmos   4      4
+    MSY2     pmos   4      4
+    MSY3     pmos   4      4
+    MSE      nmos   1      10
+    MSN      nmos   1      10
+    MSG      nmos   0.5    5
+    MSR      nmos   4      1
     MSP      pmos   0.3    20
+    MSW      nmos   2      1
+    MSU      pmos   0.5    10
+    MSL      pmos   0.3    20
     MSI      nmos   1      10
     MSF      nmos   1      4
     MSV      nmos   1      4
@@ -300,12 +312,24 @@ array set terminal {
     MPN  {nbias   vbp     VDDA}
     MPK  {ncas    vbp     VDDA}
     MSS  {sen     vbp     VDDA}
+    MSQ  {stail   vbp     VDDA}
+    MSX1 {sdef    nb      stail}
+    MSX2 {sdef    nb      stail}
+    MSY1 {rel     na      stail}
+    MSY2 {rel     na      stail}
+    MSY3 {rel     na      stail}
     MSP  {sux     ncas    VDDA}
+    MSW  {sxb     sux     VSS}
+    MSU  {sxb     vbp     VDDA}
+    MSL  {nbias   sxb     VDDA}
     MNB  {nbias   nbias   VSS}
     MNK  {ncas    ncas    VSS}
     MNV  {vbpc    sen     VSS}
     MSD  {sen     sen     VSS}
-    MSR  {sux     sen     VSS}
+    MSE  {sdef    sdef    VSS}
+    MSN  {rel     sdef    VSS}
+    MSG  {rel     rel     VSS}
+    MSR  {sux     rel     VSS}
     MSI  {vbp     sux     VSS}
     MSF  {VDDA    sux     nbias}
     MSV  {vbpc    sux     VSS}
@@ -463,20 +487,21 @@ set sink_right [expr {$sink_x + [half_width MN1]}]
 # -----------------------------------------------------------------------------
 # Start-up and OTA bias (bottom right)
 # -----------------------------------------------------------------------------
-# The NMOS and PMOS rows share one bus, so that sen and sux pass straight
-# between them.
+# The NMOS and PMOS rows share one bus, so that the start-up's own nets pass
+# straight between them. The release pair's units alternate in one row.
 
-set cluster_order {VSS VDDA nbias sux sen ncas vbp pmir vbpc tail}
+set cluster_order {VSS VDDA nbias sux sxb sen rel sdef stail ncas vbp na nb pmir vbpc tail}
+set cluster_own {sux sxb sen rel sdef stail}
 set cluster_x [expr {$sink_right + 3.0}]
 set nmos_rows {
-    {MNB}
-    {MNK MSI}
+    {MNB MSE MSN MSW}
+    {MNK MSI MSG}
     {MSM MSD MSR MSF}
     {MSV MST MSC MNV}
 }
 set pmos_rows {
-    {MSP MPK}
-    {MSS MPN}
+    {MSP MPK MSQ MSU MSL}
+    {MSS MPN MSY1 MSX1 MSY2 MSX2 MSY3}
 }
 set widest 0
 foreach row [concat $nmos_rows $pmos_rows] {
@@ -501,12 +526,12 @@ foreach net $cluster_order {
 # Channel between the bottom and middle bands
 # -----------------------------------------------------------------------------
 
-set lower_order {VSS VDDA vbp vbpc nbias ncas pmir ota_out ptg tail f1 f2}
+set lower_order {VSS VDDA vbp vbpc nbias ncas pmir ota_out ptg tail f1 f2 na nb}
 set base [expr {max($tie_high, [lindex $block(startp,box) 3]) + 1.0}]
 foreach net $lower_order {
     set lower($net) [expr {$base + 0.6 * [lsearch $lower_order $net]}]
 }
-set load_bottom [snap [expr {$lower(f2) + 1.0}]]
+set load_bottom [snap [expr {$lower([lindex $lower_order end]) + 1.0}]]
 
 # -----------------------------------------------------------------------------
 # Load, tail and bias PMOS (middle left)
@@ -887,7 +912,7 @@ foreach net $load_order {
     link $net $x $low lower
 }
 foreach net $cluster_order {
-    if {$net in {sux sen}} { continue }
+    if {$net in $cluster_own} { continue }
     set high ""
     foreach part {startn startp} {
         if {[info exists block($part,bus,$net)]} {
@@ -908,7 +933,7 @@ link VSS -1.5 $lower(VSS) upper
 via VSS v3 -1.5 $lower(VSS)
 lappend reach_lower(VSS) -1.5
 set x [expr {max($pair_right + 2.1, $branch_right + 0.6)}]
-foreach net {VDDA vbp vbpc} {
+foreach net {VDDA vbp vbpc na nb} {
     link $net $x $lower($net) upper
     via $net v3 $x $lower($net)
     lappend reach_lower($net) $x

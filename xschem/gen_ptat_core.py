@@ -33,7 +33,9 @@ S = dict(
     nk_w="0.5u", nk_l="9u", nkd_w="0.5u", nkd_l="32u",
     vbpc_w="1u", vbpc_l="30u",
     sense_w="1u", sense_l="18u", sensed_w="0.5u", sensed_l="5u",
-    rel_w="2u", rel_l="2u", pull_w="0.3u", pull_l="20u",
+    pair_s_w="4u", pair_s_l="4u", mir_s_w="1u", mir_s_l="10u", diff_w="0.5u", diff_l="5u",
+    rel_w="4u", rel_l="1u", pull_w="0.3u", pull_l="20u",
+    inv_w="2u", inv_l="1u", invp_w="0.5u", invp_l="10u", lift_w="0.3u", lift_l="20u",
     inj_w="1u", inj_l="10u", pre_w="1u", pre_l="4u", vpd_w="1u", vpd_l="4u", nv_w="1u", nv_l="5u",
     tpre_w="2u", tpre_l="4u", cpre_w="1u", cpre_l="4u", mpre_w="0.3u", mpre_l="10u",
     tailcap_side="36.5e-6", ncascap_side="18.3e-6",
@@ -127,7 +129,20 @@ mos("bias", PMOS, "MPV", S["vbpc_w"], S["vbpc_l"], "vbpc", "vbpc", "VDDA", "VDDA
 # start-up
 mos("start", PMOS, "MSS", S["sense_w"], S["sense_l"], "sen", "vbp", "VDDA", "VDDA", "current sense, 0.25 uA")
 mos("start", NMOS, "MSD", S["sensed_w"], S["sensed_l"], "sen", "sen", "VSS", "VSS", "sense diode")
-mos("start", NMOS, "MSR", S["rel_w"], S["rel_l"], "sux", "sen", "VSS", "VSS", "release, 10x sense")
+mos("start", PMOS, "MSQ", S["sense_w"], S["sense_l"], "stail", "vbp", "VDDA", "VDDA", "release pair tail, 0.25 uA")
+for i in (1, 2):
+    mos("start", PMOS, f"MSX{i}", S["pair_s_w"], S["pair_s_l"], "sdef", "nb", "stail", "VDDA",
+        "release pair, nb side, 2 units" if i == 1 else "")
+for i in (1, 2, 3):
+    mos("start", PMOS, f"MSY{i}", S["pair_s_w"], S["pair_s_l"], "rel", "na", "stail", "VDDA",
+        "na side, 3 units: trips near 3/4 of the PTAT current" if i == 1 else "")
+mos("start", NMOS, "MSE", S["mir_s_w"], S["mir_s_l"], "sdef", "sdef", "VSS", "VSS", "mirror diode")
+mos("start", NMOS, "MSN", S["mir_s_w"], S["mir_s_l"], "rel", "sdef", "VSS", "VSS", "takes the nb side off rel")
+mos("start", NMOS, "MSG", S["diff_w"], S["diff_l"], "rel", "rel", "VSS", "VSS", "difference diode, 0 V while nb side wins")
+mos("start", NMOS, "MSR", S["rel_w"], S["rel_l"], "sux", "rel", "VSS", "VSS", "release, 40x the difference")
+mos("start", NMOS, "MSW", S["inv_w"], S["inv_l"], "sxb", "sux", "VSS", "VSS", "inverts sux; short, so it outruns MSU")
+mos("start", PMOS, "MSU", S["invp_w"], S["invp_l"], "sxb", "vbp", "VDDA", "VDDA", "sxb up once released, no current then")
+mos("start", PMOS, "MSL", S["lift_w"], S["lift_l"], "nbias", "sxb", "VDDA", "VDDA", "lifts nbias while injecting; 0.5/10 overshot at 3.6 V, 0.3/40 came late")
 mos("start", PMOS, "MSP", S["pull_w"], S["pull_l"], "sux", "ncas", "VDDA", "VDDA", "pull-up, weak once ncas is up")
 mos("start", NMOS, "MSI", S["inj_w"], S["inj_l"], "vbp", "sux", "VSS", "VSS", "injector on vbp")
 mos("start", NMOS, "MSF", S["pre_w"], S["pre_l"], "VDDA", "sux", "nbias", "VSS", "precharges nbias while injecting")
@@ -145,7 +160,11 @@ out.append(f"T {{{rule}\nptat_core.sch  PTAT core, OTA, cascode bias, start-up\n
 note = ("The R branch (nb) drives the non-inverting input. Its small-signal impedance is\n"
         "R + 1/gm against 1/gm for Q1, so the loop through nb is the negative one and wins.\n"
         "The injector, vbpc pull-down and the nbias, tail, ncas and pmir precharges all follow\n"
-        "sux, which falls once the sensed core current overcomes the weak pull-up MSP.\n"
+        "sux, which the weak pull-up MSP holds high until the release pair lets MSR pull it\n"
+        "down. MSL lifts nbias from VDDA while sux is high, so the sinks and, through MNT, the\n"
+        "tail are near their bias when the start-up lets go, whatever VDDA has reached. Below the operating point na - nb = (1 - I/I0) NF VT ln 8, and the pair's\n"
+        "3:2 units balance at na - nb = n VT ln 1.5, so the start-up lets go near 3/4 of the\n"
+        "PTAT current at any temperature and VDDA.\n"
         "CT holds the tail, and through the input gates na and nb, to VSS at high frequency.\n"
         "Without it VDDA-VSS ripple reaches Q1 far more than Q2, and the diodes rectify it\n"
         "into a DC error of the PTAT current.")
