@@ -179,10 +179,12 @@ else
   set ramps = ( 1 3 5 10 20 )
 end
 
-set startup_worst = 0
+* The worst of the ramps run; a ramp slow enough for the core to settle
+* before it ends gives a negative time, so the times start far below any.
+set startup_worst = -1e6
 set final_error_worst = 0
 set start_branch_worst = 0
-set own_end_worst = 0
+set own_end_worst = -1e6
 set ramp_unpowered_worst = 0
 
 foreach ramp_us $ramps
