@@ -57,6 +57,9 @@ ff_wcs_passives    2.35 us   64.2    42.0 / 37.4 ns  4.6 ns    0.0036 %  480, 0 
 ss_bcs_passives    2.93 us   66.7    27.3 / 24.5 ns  2.8 ns    0.0002 %  824, 0 LSB
 =================  ========  ======  ==============  ========  ========  ====================
 
+The Start-up column is the startup bench's single 1 us VDDA ramp on the
+core of d96df19. The present core, whose start-up was reworked for slower
+ramps, is in section 3 with ramps of 1 to 20 us at every corner above.
 Every corner starts within the 5 us of the startup row, keeps more than 55
 degrees of phase margin, and converts with the count matching the trip time.
 One case misses a row of the project's own: with ff transistors and wcs
@@ -89,21 +92,71 @@ tied trim plates.
 3. Supply ramp and order
 ========================
 
-The startup bench ran at the three signed-off corners with VDDA ramping in
-100 us, and with VDDD rising 100 us after a 1 us VDDA ramp. With the slow
-ramp the core reached its final current before VDDA reached its final value,
-so the bench's figure, counted from the end of the ramp, is negative. With
-VDDD late the ramp generator's reset is not driven, and the ramp node is held
-by the clamp alone. The figures are listed below.
+The startup bench runs VDDA ramps of 1, 3, 5, 10 and 20 us in turn, with
+VDDD up from the start, and gives the worst as startup_us, the time from the
+end of the ramp until the core's current stays within 1 % of its operating
+point. It ran at the signed-off corners, at the corners of section 1 but
+ff_hot_soa, and at the other crossings of 3.0 and 3.6 V with -40 and 125 C
+at tt, ss and ff (``signoff sim`` of the startup bench through
+``crossings/crossings.toml`` on 32f3122, core extracted). The crossings
+carry the passives of their transistor corner: wcs with ss and bcs with ff.
+The figures are listed below. A negative figure means that the core was
+within 1 % before VDDA reached its final value.
+
+=================  =======  =======  =======  =======  =======
+Corner             1 us     3 us     5 us     10 us    20 us
+=================  =======  =======  =======  =======  =======
+tt                 3.25 us  2.79 us  3.04 us  2.18 us  0.02 us
+ss_cold            4.31 us  3.63 us  3.33 us  1.85 us  0.03 us
+ff_hot             2.85 us  2.48 us  1.84 us  0.02 us  -5.75 us
+ss_hot             3.87 us  3.36 us  3.05 us  1.33 us  -3.46 us
+ff_cold            3.08 us  2.45 us  1.84 us  0.20 us  0.02 us
+ff_hot_3v0         3.42 us  2.89 us  2.42 us  0.02 us  -4.52 us
+sf                 2.75 us  2.83 us  3.03 us  1.99 us  0.02 us
+fs                 3.59 us  2.75 us  2.93 us  2.93 us  0.02 us
+ff_wcs_passives    3.83 us  2.41 us  1.88 us  0.03 us  0.01 us
+ss_bcs_passives    3.40 us  3.28 us  2.83 us  1.30 us  0.01 us
+ff_cold_3v0        2.95 us  3.00 us  2.48 us  0.79 us  0.01 us
+ss_cold_3v6        3.69 us  3.04 us  2.62 us  0.88 us  0.03 us
+ss_hot_3v6         3.94 us  2.73 us  2.28 us  0.59 us  0.01 us
+tt_cold_3v0        3.76 us  3.28 us  2.90 us  1.29 us  0.02 us
+tt_cold_3v6        3.37 us  2.73 us  2.23 us  0.59 us  0.02 us
+tt_hot_3v0         3.65 us  3.10 us  2.73 us  0.07 us  -3.96 us
+tt_hot_3v6         3.59 us  2.57 us  2.06 us  0.18 us  -2.01 us
+=================  =======  =======  =======  =======  =======
+
+Every ramp at every corner starts within the 5 us of the startup row. The
+worst is the 1 us ramp at ss_cold, 4.31 us. In every run the current ends
+within 0.08 % of its operating point and the start-up branch below 0.002 %
+of it. Ramps between those run, and ramps shorter than 1 us, were not run.
+
+The startup bench also ran at the three signed-off corners with VDDA
+ramping in 100 us, and with VDDD rising 100 us after a 1 us VDDA ramp
+(``signoff sim`` through ``crossings/crossings.toml`` on 32f3122, core
+extracted; the slow ramp's figure is the bench's startup_us_ramp100,
+because the bench of that commit clamped a single negative time to 0 in
+startup_us). With the slow ramp the core reached its final current before
+VDDA reached its final value, so the figure, counted from the end of the
+ramp, is negative. With VDDD late the ramp generator's reset is not driven,
+and the ramp node is held by the clamp alone. The figures are listed below.
 
 =========  =======================  ============================  =================
-Corner     100 us VDDA ramp,        VDDD 100 us late, start-up    Ramp while VDDD
-           settled before the end   after the VDDA ramp           is down
+Corner     100 us VDDA ramp,        VDDD 100 us late, last exit   Ramp while VDDD
+           figure                   after the VDDA ramp           is down
 =========  =======================  ============================  =================
-tt         36.5 us                  2.33 us                       0.92 V
-ss_cold    33.8 us                  3.03 us                       1.20 V
-ff_hot     36.4 us                  2.34 us                       0.88 V
+tt         -40.9 us                 99.79 us                      0.03 V
+ss_cold    -30.7 us                 99.96 us                      1.06 V
+ff_hot     -43.7 us                 99.63 us                      0.88 V
 =========  =======================  ============================  =================
+
+With VDDD late the bench counts the last exit from the 1 % band, and that
+comes as VDDD rises. At tt the current is within 1 % from 3.27 us after the
+VDDA ramp until VDDD rises at 100 us, leaves it by up to 13 % from 100.47 to
+100.80 us, and settles again (the same run with the core current written
+out). The first settling at ss_cold and ff_hot was not read out. The core of
+7a7639c, before the start-up rework, gave 99.65 us at tt in the same run,
+where the design of d96df19 gave 2.33 us, so the disturbance came with a
+later change of the front end; its path is not yet traced.
 
 In every case the core ends within 2 % of its PTAT value and its start-up
 branch below 0.05 % of its current, and the ramp node stays below the 1.6 V
@@ -270,32 +323,35 @@ the core's current from 1 % of that reference, and the run fails unless
 the current ends within 2 % of it and the start-up branch carries below
 0.05 % of it (design review DR8, DR17).
 
-``make startup-samples`` ran the bench over 16 mismatch samples and the
-nominal draw at ss_cold and at ff_hot (commit 6a9f657, core extracted,
-4.6 CPU-minutes). Every run gave its figures and passed. The table below
-gives the range over the 17 runs of each corner.
+``make startup-samples`` ran the bench, with its five VDDA ramps, over 16
+mismatch samples and the nominal draw at ss_cold and at ff_hot (its two
+runs by hand with four jobs each, on b26ada1, core extracted,
+9.4 CPU-minutes). Every run gave its figures and passed. The table below
+gives the range over the 17 runs of each corner, each run's startup_us
+being the worst of its five ramps.
 
 ==================================  ==================  ==================
 Figure                              ss_cold             ff_hot
 ==================================  ==================  ==================
-startup_us                          2.869 to 3.301 us   2.197 to 2.578 us
-Final current against reference     -0.089 to -0.065 %  -0.033 to -0.024 %
-Start-up branch                     below 2e-6 %        below 1.6e-3 %
-Reference against the formula       -9.6 to 9.0 %       -9.8 to 9.3 %
-OTA balance                         -0.56 to 0.42 mV    -0.64 to 0.44 mV
+startup_us                          3.689 to 4.313 us   2.775 to 3.301 us
+Final current against reference     -0.086 to -0.057 %  -0.031 to -0.021 %
+Start-up branch                     below 3e-6 %        below 1.9e-3 %
+Reference against the formula       -8.8 to 15.6 %      -8.7 to 15.8 %
+OTA balance                         -0.39 to 0.70 mV    -0.39 to 0.68 mV
 ==================================  ==================  ==================
 
-The spread of the reference against the formula, 5.3 % sigma, comes from
-the core's own mismatch and that of the replica string. Before this change
-the bench compared the current with the formula alone and gave 1000 us for
-such samples.
+The spread of the reference against the formula, 7.4 % sigma at ss_cold,
+comes from the core's own mismatch and that of the replica string. On
+6a9f657 the same runs gave 5.3 % sigma; why the draws moved was not
+traced.
 
 ``make startup-half-on`` holds the core's branches at half the reference
-current for 10 us after the VDDA ramp and then releases them, and runs the
-same start with the hold kept to the end (commit 6a9f657). Released, the
-core settles in 3.280, 3.451 and 3.331 us at tt, ss_cold and ff_hot. Held,
-it ends 49.9 % below the reference and reads 1000 us at every corner,
-where settling against the run's own end would have passed it.
+current for 10 us after a 1 us VDDA ramp and then releases them, and runs
+the same start with the hold kept to the end (b26ada1, core extracted).
+Released, the core settles in 4.013, 4.273 and 3.425 us at tt, ss_cold and
+ff_hot. Held, it ends 43 to 47 % below the reference and reads 1000 us at
+every corner, where settling against the run's own end would have passed
+it.
 
 ``make power-up`` runs the whole circuit with the sequencer in
 co-simulation while VDDA ramps to its corner's supply in 100 us, with a

@@ -112,7 +112,7 @@ VDDA                         3.0 to 3.6 V     sg13_hv devices
 VDDD                         1.08 to 1.32 V   sg13g2_stdcell
 Die temperature              -40 to 125 °C
 clk                          64 MHz           one LSB is 15.625 ns
-rst_n low after VDDA rises   5 µs or more     with VDDA within 3.0 to 3.6 V
+rst_n low after VDDA rises   5 µs or more     with VDDA within 3.0 to 3.6 V, from the end of its ramp; ramps of 1 to 20 µs and of 100 µs were run
 ===========================  ===============  ====================================
 
 The sign-off corners are listed below. The slow and fast corners also move
@@ -286,9 +286,10 @@ nothing. The corners are those of section 3.
      - 0.116, 0.160, 0.077 K
      - tt, ss_cold, ff_hot
      - extracted
-   * - startup
+   * - startup, worst of VDDA ramps of 1, 3, 5, 10 and 20 µs
      - ≤ 5 µs
-     - 2.34, 3.04, 2.35 µs
+     - 3.25, 4.31, 2.85 µs (signoff sim of the startup bench on 32f3122,
+       on the present core)
      - tt, ss_cold, ff_hot
      - extracted
    * - ota_phase_margin
@@ -447,7 +448,7 @@ summed from their schematic sizes.
 =================================  ============  ================================
 Part                               Area          Source
 =================================  ============  ================================
-ptat_core, drawn                   15 349 µm²    146.3 by 104.9 µm, GDS
+ptat_core, drawn                   16 928 µm²    159.5 by 106.1 µm, GDS
 wurl_ramp_seq, routed block        20 733 µm²    140.64 by 147.42 µm die, flow
 wurl_ramp_seq, cells               2 731 µm²     168 cells without fill, flow
 ramp_gen MIM, C0 and trim units    8 400 µm²     schematic sizes
@@ -458,7 +459,7 @@ rail filters' MIM                  2 916 µm²     front-end netlist sizes
 The routed block is larger than its cells need, because the flow's power
 ring wants a core of 100 µm or more. Placed beside the analog in the macro,
 the sequencer's cells take about 2 700 µm², so the parts above add to about
-30 100 µm² with the cells alone and 48 100 µm² with the routed block. The
+31 600 µm² with the cells alone and 49 600 µm² with the routed block. The
 wiring between the blocks, the devices of ramp_gen, vbe_ref and the
 comparator, and the filters' resistors are not included, so neither sum is
 the macro's area.
@@ -547,8 +548,10 @@ Ripple margin                  the review asks for half the 0.2 K limit
 supply_current                 not measured: the current bench stops on
                                "timestep too small" at a clock edge on this
                                front end; 52.28 µA at c9aa232
-Start-up target                the plan's 2 µs is not reached (2.60 to
-                               3.67 µs); the startup row's 5 µs is met
+Start-up target                the plan's 2 µs is not reached (2.85 to
+                               4.31 µs, worst of VDDA ramps of 1 to 20 µs);
+                               the startup row's 5 µs is met for those
+                               ramps
 untrimmed_spread (stretch)     32.7 K against ±5 K; the PTAT current's
                                mismatch sets it, and the trim takes it out
 Own rule check                 LU.b and the wide-metal spacing are judged by

@@ -591,3 +591,9 @@ runs of the same corner and draw.
        found the step between 73.1 and 84.4 degrees (the crossings,
        section 11).
      - ``make ripple-phases``; pytest of the phase choice
+   * - DR21
+     - Slow VDDA ramps (3 to 20 us): the start-up let go before the OTA's
+       bias, and settling took up to 9.3 us.
+     - serious
+     - Release pair on the PTAT balance; MSL lifts nbias while injecting.
+     - startup row, five ramps

@@ -586,3 +586,82 @@ of 12 us left 0.13 us after code 31 reached 0.25 V, and the conversion's
 21.6 us window 0.3 us after done. The windows are now 26, 14 and 24 us, and
 each run still ends at its stop condition, so the longer window costs
 nothing where the ramp trips earlier.
+
+29. Start-up after slow VDDA ramps
+==================================
+
+With VDDA ramping in 3 to 20 us the core took up to 9.26 us after the end of
+the ramp to come within 1 % of its operating point (ss, 3.0 V, 125 C, 10 us
+ramp), and 6.31, 5.14 and 5.54 us at tt, ss_cold and ff_hot (10 us ramp),
+where the 1 us ramp of the startup bench gave 2.64, 3.67 and 2.60 us
+(signoff sim of the startup bench on 7a7639c, core extracted). The start-up
+let go on its current sense alone, at 14 to 20 % of the final current and
+about 2 V of VDDA (schematic, 10 us ramp at tt). Its precharges of nbias,
+the tail and ncas are NMOS followers of sux, one threshold below it, so at
+release nbias sat about 0.2 V below its bias. The sinks were then weak, the
+load mirror that MSM had turned on lifted the fold nodes above the tail, and
+the input pair was off (seen on the first attempt below). The tail rose only as fast as MT, whose gate ptg
+follows nbias through MNT, and as it rose the pair's gate-to-body
+capacitance lifted na and nb, so the core current overshot before the loop
+took hold. On the first attempt below, at ss_cold with a 3 us ramp, nbias
+was 0.78 V against 1.01 V and the tail 0.80 V against 1.50 V at release. On
+that attempt's netlist, an ideal source holding nbias at 1.0 V while sux was
+high brought ss_cold and tt at 3.0 V, -40 C under 3.3 us for ramps of 1 to
+10 us, which pointed at nbias.
+
+The attempts are listed below. Worst is the largest startup_us over the
+ramps of 1, 3, 5, 10 and 20 us at tt, ss_cold, ff_hot and the ten other
+crossings of 3.0 and 3.6 V with -40 and 125 C at tt, ss and ff. The first
+and last rows are ``signoff sim`` of the startup bench through
+``crossings/crossings.toml`` on the drawn core. The middle row's devices
+were appended to the first row's extracted netlist, without wiring of their
+own. Every figure is extracted.
+
+=====================================================  ==========================================
+Change                                                 Worst startup_us
+=====================================================  ==========================================
+1. Release pair: na against nb on 3:2 units of a       5.70 us (tt, 3.0 V, -40 C, 3 us ramp);
+   0.25 uA tail from vbp, the difference mirrored      5.62 at ss_cold, 3 us; 4.36 at ss_cold, 1 us
+   onto MSR 4/1, which lets go near 3/4 of the PTAT
+   current at any VDDA
+2. As 1, with sux inverted (MSW 2/1, MSU 0.5/10 from   7.07 us (ff, 3.6 V, -40 C, 1 us ramp);
+   vbp) and nbias lifted from VDDA by MSL 0.5/10       nbias overshoots at 3.6 V
+3. As 2, MSL 0.3/20, drawn                             4.31 us (ss_cold, 1 us ramp)
+=====================================================  ==========================================
+
+On the same appended netlists, each run at four to seven of the corners with
+ramps of 1 to 10 us, no other change beat row 3: four times the nbias
+current in MPN and MNB (worst 4.77 us, 1.7 uA more), with it a PMOS tail
+precharge from VDDA (14.4 us, the tail overcharged) or ptg pulled down by
+sux (9.53 us, the tail far above its bias), the release pair's tail from
+ptg, so that it waits for the OTA's tail (5.59 us, the core at 8 uA before
+release), and with that a weaker injector MSI 1/30 (14.8 us), and hysteresis
+on the release pair (10.1 us, the core left low without a second start). The
+tail mirror taken from vbp instead of ptg left the startup bench's operating
+point at zero current.
+
+Row 3 is the core now. MSL draws no current once the core runs, since MSW is
+then off and MSU holds sxb at VDDA, and the startup bench reads MSL with the
+other start-up devices. The drawn core grew from 15 349 to 16 928 um2 and
+passes DRC and LVS. The operating point is unchanged to five digits (1.0097,
+0.71247 and 1.4825 uA at tt, ss_cold and ff_hot), the phase margin is 64.3
+to 64.7 degrees and supply_shift 0.0000 to 0.0041 K at tt, ss_cold and
+ff_hot (signoff sim of the loop and supply benches on the design of 32f3122,
+extracted). The 1 us ramp at ss_cold is 4.31 us against 3.67 us before:
+there the tail still starts 0.5 V below its bias, and the core current
+overshoots to 3.6 times its final value for about 1 us after release.
+
+30. Trip search of the noise bench at ss_cold
+=============================================
+
+On the core of section 29 the noise bench at ss_cold stopped in the fourth
+of its four trip sweeps: the sweep's own operating point, 50 nV from the
+trip, failed gmin and source stepping and the transient operating point
+with "timestep too small" at an npn of the core, and ran for more than ten
+minutes. The first attempt's core, without MSL, failed the same way in the
+third sweep. With itl1 at 1000, with a 1e12 ohm node shunt, and with the
+sweep started 2 uV below the last crossing, the fourth sweep still failed,
+and 100 gmin steps failed the first operating point. The bench now finds
+the trip in three sweeps, the last of 400 steps of 12.5 nV, which gives the
+offset within the post script's window: -35.203 uV at ss_cold, and
+102.382 uV and 0.06348 K at tt as with four sweeps.

@@ -49,8 +49,8 @@ and loads are split into half-width units in common centroid.
 `signoff/ptat_core.toml` checks the drawn core alone (DRC, LVS and its loop's
 phase margin), and every whole-circuit bench simulates its extracted netlist
 in place of the schematic. `doc/ptat_core_layout.png` shows the drawing. The
-drawn core measures 146.3 by 104.9 µm, 15 349 µm², the bounding box of the
-GDS that `make layout` wrote at commit c5d85ca.
+drawn core measures 159.5 by 106.1 µm, 16 928 µm², the bounding box of the
+GDS that `make layout` wrote at commit 32f3122.
 
 The Verilog-A model of the front end, its fit to the block runs, the
 sequencer's testbenches and its OpenROAD flow are described in WURL-RAMP
@@ -87,7 +87,7 @@ runs outside CI are written up in WURL-RAMP crossings.
 | supply_current, over a conversion | ≤ 60 µA | no figure (timestep too small at 0.69 µs) | tt | current | extracted |
 | supply_shift, 3.0 to 3.6 V | ≤ 0.3 K | 0.0016, 0.0000, 0.0041 K | tt, ss_cold, ff_hot | supply | extracted |
 | ripple_shift, worst of two phases | ≤ 0.2 K | 0.035 K, no figure, 0.064 K | tt, ss_cold, ff_hot | ripple | extracted |
-| startup | ≤ 5 µs | 2.64, 3.67, 2.60 µs | tt, ss_cold, ff_hot | startup | extracted |
+| startup, worst of VDDA ramps of 1, 3, 5, 10 and 20 µs | ≤ 5 µs | 3.25, 4.31, 2.85 µs (signoff sim on 32f3122; 1 µs ramp 2.64, 3.67, 2.60 µs in the run above, before the start-up rework) | tt, ss_cold, ff_hot | startup | extracted |
 | ota_phase_margin | ≥ 55° | 64.6, 65.0, 64.8° | tt, ss_cold, ff_hot | loop | extracted |
 | noise (stretch, gates nothing) | ≤ 0.1 K | 0.063, 0.046, 0.091 K | tt, ss_cold, ff_hot | noise | extracted |
 | trim_error, after two-point trim | ≤ 1.5 K | 0.452, 0.431, 0.442 K (codes 14, 8, 21) | tt, ss_cold, ff_hot | model | model |
@@ -165,7 +165,7 @@ results are written up in WURL-RAMP crossings.
 | `make startup-samples` | the start-up bench over 16 samples at ss_cold and ff_hot |
 | `make startup-half-on` | the core started from half its current |
 | `make power-up` | a conversion through a 100 µs VDDA ramp in both supply orders, with the sequencer in co-simulation |
-| `make crossings` | the crossing corners, the model's SOA warnings, supply ramp and order |
+| `make crossings` | the crossing corners, the start-up's VDDA ramps at the other crossings of 3.0 and 3.6 V with -40 and 125 °C, the model's SOA warnings, supply ramp and order |
 | `make curves` | the model bench, the conversion at tt over temperature and one conversion with its waveforms, and redraws the datasheet's curves from these and the tables of `make ripple-phases` |
 | `make logic` | the sequencer's testbenches in Icarus |
 | `make flow` | the sequencer through the OpenROAD flow into `build/flow/` |
@@ -197,7 +197,8 @@ minutes and 150.8 CPU-minutes, builds and pytest included.
 | code_linearity | 7 a corner | 3.2 |
 | comparator_delay | 2 a corner | 1.9 |
 | flow | one OpenROAD flow, two threads | 1.1 (1.7 in the run of section 2) |
-| startup, loop, noise | 1, 2 AC, 2 op and 3 noise a corner | 1.1 together |
+| startup | 5 VDDA ramps in series a corner | 2.3 (0.76, 0.78 and 0.72 at tt, ss_cold and ff_hot, timed by hand on the decks of 32f3122) |
+| loop, noise | 2 AC, 2 op and 3 noise a corner | 1.1 together with the single-ramp startup bench |
 | logic | two Icarus testbenches | below 0.1 |
 
 The targets outside CI cost the following, as sums of their ngspice runs.
@@ -206,3 +207,5 @@ The targets outside CI cost the following, as sums of their ngspice runs.
 |---|---|
 | `make ripple-phases` | about 10 for each of its 27 runs at ss_cold and about 2.4 at ff_hot (the ripple runs of WURL-RAMP design failures, section 25); the runs at tt were not timed |
 | `make trim-samples` | 54.7 (18.5, 18.7 and 17.5 at tt, ss_cold and ff_hot, on eafa43b) |
+| `make startup-samples` | 9.4 (4.7 at each of ss_cold and ff_hot, five VDDA ramps a run, on b26ada1, by ngspice's own time) |
+| `make startup-half-on` | 1.7 (0.2 to 0.3 for each of its six runs, on b26ada1, by ngspice's own time) |
