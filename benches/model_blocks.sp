@@ -137,7 +137,10 @@ wrdata ramp_temp.txt i(vhold) v(xdut.xafe.xafe.vbe)
 * VBE, in a sweep of 0.5 mV/us from 25 mV below VBE. The output jumps within
 * a few uV, and a DC sweep whose step lands in that span stopped with
 * 'timestep too small' in one sample of 16, so the sweep is a transient, slow
-* enough that the delay moves the level by well under 0.1 mV. The delay runs
+* enough that the delay moves the level by well under 0.1 mV. Its step is
+* at most 0.25 us: with 1 us steps the output's jump stopped the run with
+* 'timestep too small' at tt with the planted trim fault and in samples 6,
+* 14 and 15 of 16. The delay runs
 * at codes 0 and 31, the two ends of the ramp slope, and starts 0.3 us of
 * ramp below the trip level, which leaves the comparator's first stage time
 * to settle onto the slope.
@@ -171,7 +174,7 @@ foreach temp_c -40 0 40 85 125
   alterparam ramp_start = $&start
   reset
   option temp = $temp_c
-  tran 1u 100u
+  tran 1u 100u 0 0.25u
   meas tran ramp_trip find v(xdut.xafe.xafe.ramp) when v(cmp)=$half rise=1
   meas tran vbe_trip  find v(xdut.xafe.xafe.vbe)  when v(cmp)=$half rise=1
   let offset_mv = (ramp_trip - vbe_trip) * 1e3
