@@ -553,8 +553,22 @@ ripple_shift at ss_cold and conversion_time_cold gave none because their
 runs had not finished after signoff's 30 minutes, and trim_error_mismatch
 and trim_code_spare_mismatch none because mismatch samples 6 and 9 found no
 transient operating point in the model bench's block deck (design failures,
-section 27). Every other row was met, with the figures of the README's
-results, and the faults check caught all three planted faults. The run
+section 27). Every other row was met, and the faults check caught all
+three planted faults. The run
 took 47.5 minutes and 258 CPU-minutes, over the 200 that a 2-core landing
 allows. Two earlier CI runs on 0c45020 and 99026d0 were stopped once the
 current bench had failed in them.
+
+13. CI runs of the start-up rework
+==================================
+
+The CI runs on clean clones of 0075272 and 4eec024, the core with the
+release pair and the nbias lift of design failures, section 29, ended
+SIGNOFF PASS for the drawn core's configuration and SIGNOFF FAIL for the
+macro's. In each, 17 of 22 rows passed and the same five rows as on 122ef4a
+gave no figure, and the faults check caught the start-up and logic faults
+but not the trim fault, whose model run at ff_hot found no operating point
+(design failures, section 30). In the run of 4eec024 startup gave 3.25,
+4.31 and 2.85 us at tt, ss_cold and ff_hot over its five VDDA ramps. The run of 4eec024, whose
+figures are the README's results, took 45.2 minutes and 259.6 CPU-minutes,
+and that of 0075272 238.6 CPU-minutes.

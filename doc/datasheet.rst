@@ -237,8 +237,9 @@ either end (WURL-RAMP crossings, section 10).
 Every figure below comes from the CI run of commit c9aa232 on a clean clone
 (``.ci/run``, which calls ``signoff run`` on both configurations), on the
 design before the larger trim unit, the redrawn core and the rail filters.
-The CI run of 122ef4a on the present design is summarised in the README's
-results, and this table is not yet brought up to it. The
+The CI run of 4eec024 on the present design is summarised in the README's
+results, and this table is not yet brought up to it, except for the startup
+row. The
 View column says what was simulated: extracted is the whole circuit or its
 front end with the PTAT core as its extracted netlist (capacitance only) and
 the other leaves as schematics, model is the Verilog-A model fitted to block

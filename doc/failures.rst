@@ -651,8 +651,8 @@ extracted). The 1 us ramp at ss_cold is 4.31 us against 3.67 us before:
 there the tail still starts 0.5 V below its bias, and the core current
 overshoots to 3.6 times its final value for about 1 us after release.
 
-30. Trip search of the noise bench at ss_cold
-=============================================
+30. Noise and model benches on the reworked core
+================================================
 
 On the core of section 29 the noise bench at ss_cold stopped in the fourth
 of its four trip sweeps: the sweep's own operating point, 50 nV from the
@@ -665,3 +665,21 @@ and 100 gmin steps failed the first operating point. The bench now finds
 the trip in three sweeps, the last of 400 steps of 12.5 nV, which gives the
 offset within the post script's window: -35.203 uV at ss_cold, and
 102.382 uV and 0.06348 K at tt as with four sweeps.
+
+In the CI run of 0075272 the model bench's comparator offset sweep, a
+transient of 100 us in steps of up to 1 us, stopped with 'timestep too
+small' at the comparator's output jump in tt samples 6 (at 0 C), 14 and 15,
+and in the planted trim_msb_polarity fault's run at tt, with the trouble
+reported at an npn of the extracted core's Q2 array, and sample 11 found no
+operating point in the trim-code loop. With steps of at most 0.25 us those
+decks, run by hand, finished, and sample 6's offsets moved by at most 10 uV,
+but in the CI run of 4eec024 samples 7, 13 and 16 stopped in the same way
+instead, and sample 11 again found no operating point. A .nodeset of the
+core's nodes near their operating point let sample 11 finish by hand, but
+not the fault's run at ff_hot, so it was not taken. With the planted trim
+fault the run at ff_hot found no operating point in both CI runs, and at tt
+and ss_cold the fault left trim_error within 1.5 K or gave no figure, so the
+faults check did not catch it, where it was caught on 122ef4a. The failures
+have the same form as those of samples 6 and 9 on 122ef4a and are not fixed:
+trim_error_mismatch, trim_code_spare_mismatch and the trim fault stand in
+``signoff/pending``.

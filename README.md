@@ -58,19 +58,22 @@ model and sequencer verification, in `doc/`.
 
 ## 2. Results
 
-The last CI run, on a clean clone of commit 122ef4a on 2026-12-26 (`.ci/run`,
+The last CI run, on a clean clone of commit 4eec024 on 2026-12-26 (`.ci/run`,
 which calls `signoff run` on both configurations), ended SIGNOFF FAIL. The
 drawn core's configuration ended SIGNOFF PASS (DRC clean, LVS matched,
-core_phase_margin 64.3 to 64.7°, its planted fault caught by DRC as LU.b).
-The macro's faults check caught all three planted faults. In its spec
-check 17 of 22 rows passed, and five gave no figure:
-supply_current, because the current bench stopped on "timestep too small"
-at 0.69 µs, at a clock edge (WURL-RAMP design failures, section 26),
-ripple_shift at ss_cold and conversion_time_cold, whose runs had not
-finished after signoff's 30 minutes, and trim_error_mismatch and
-trim_code_spare_mismatch, because mismatch samples 6 and 9 of the model
-bench found no transient operating point in the block deck. These are open
-faults of the present front end, not settled here.
+core_phase_margin 64.2 to 64.6°, its planted fault caught by DRC as LU.b).
+The macro's faults check caught the start-up and logic faults but not the
+trim fault: with it the model bench found no operating point at ff_hot,
+and at tt and ss_cold trim_error stayed within its limit (WURL-RAMP design
+failures, section 30). In its spec check 17 of 22 rows passed, and five
+gave no figure: supply_current, because the current bench stopped on
+"timestep too small" at a clock edge (section 26), ripple_shift at ss_cold
+and conversion_time_cold, whose runs had not finished after signoff's 30
+minutes, and trim_error_mismatch and trim_code_spare_mismatch, because
+mismatch samples 7, 13 and 16 of the model bench stopped at the
+comparator's output jump and sample 11 found no operating point (section
+30). These are open faults of the present front end, not settled here, and
+each stands in `signoff/pending`, the trim fault among them.
 
 The figures below come from that run. Extracted is a whole-circuit or
 front-end run with the PTAT core as its extracted netlist (capacitance only)
@@ -84,23 +87,23 @@ runs outside CI are written up in WURL-RAMP crossings.
 | conversion_tt, count against trip | ≤ 1 LSB | 0 LSB (counts 1069, 728, 434) | tt at -40, 27, 125 °C | conversion | extracted |
 | conversion, count against trip | ≤ 1 LSB | 0 LSB (counts 728, 1296, 350 at code 16) | tt, ss_cold, ff_hot | conversion | extracted |
 | conversion_time_cold, first-insertion code | ≤ 20 µs | no figure (run not finished in 30 min) | ss_cold | cold_conversion | extracted |
-| supply_current, over a conversion | ≤ 60 µA | no figure (timestep too small at 0.69 µs) | tt | current | extracted |
+| supply_current, over a conversion | ≤ 60 µA | no figure (timestep too small at 1.28 µs) | tt | current | extracted |
 | supply_shift, 3.0 to 3.6 V | ≤ 0.3 K | 0.0016, 0.0000, 0.0041 K | tt, ss_cold, ff_hot | supply | extracted |
-| ripple_shift, worst of two phases | ≤ 0.2 K | 0.035 K, no figure, 0.064 K | tt, ss_cold, ff_hot | ripple | extracted |
-| startup, worst of VDDA ramps of 1, 3, 5, 10 and 20 µs | ≤ 5 µs | 3.25, 4.31, 2.85 µs (signoff sim on 32f3122; 1 µs ramp 2.64, 3.67, 2.60 µs in the run above, before the start-up rework) | tt, ss_cold, ff_hot | startup | extracted |
-| ota_phase_margin | ≥ 55° | 64.6, 65.0, 64.8° | tt, ss_cold, ff_hot | loop | extracted |
+| ripple_shift, worst of two phases | ≤ 0.2 K | 0.0038 K, no figure, 0.041 K | tt, ss_cold, ff_hot | ripple | extracted |
+| startup, worst of VDDA ramps of 1, 3, 5, 10 and 20 µs | ≤ 5 µs | 3.25, 4.31, 2.85 µs | tt, ss_cold, ff_hot | startup | extracted |
+| ota_phase_margin | ≥ 55° | 64.3, 64.7, 64.5° | tt, ss_cold, ff_hot | loop | extracted |
 | noise (stretch, gates nothing) | ≤ 0.1 K | 0.063, 0.046, 0.091 K | tt, ss_cold, ff_hot | noise | extracted |
-| trim_error, after two-point trim | ≤ 1.5 K | 0.452, 0.431, 0.442 K (codes 14, 8, 21) | tt, ss_cold, ff_hot | model | model |
-| trim_error_mismatch | ≤ 1.5 K | no figure (samples 6 and 9); 0.255 to 1.029 K over the other 14 | tt | model | model |
-| trim_error_stretch (gates nothing) | ≤ 1.0 K | 0.452, 0.431, 0.442 K | tt, ss_cold, ff_hot | model | model |
-| model_agreement | ≤ 0.3 K | 0.054 K | tt at -40, 27, 125 °C | agreement | model, extracted |
-| model_agreement_corners (own row) | ≤ 0.3 K | 0.054, 0.093, 0.053 K | tt, ss_cold, ff_hot | agreement | model, extracted |
+| trim_error, after two-point trim | ≤ 1.5 K | 0.445, 0.431, 0.421 K (codes 14, 8, 21) | tt, ss_cold, ff_hot | model | model |
+| trim_error_mismatch | ≤ 1.5 K | no figure (samples 7, 11, 13 and 16); 0.220 to 0.661 K over the other 12 | tt | model | model |
+| trim_error_stretch (gates nothing) | ≤ 1.0 K | 0.445, 0.431, 0.421 K | tt, ss_cold, ff_hot | model | model |
+| model_agreement | ≤ 0.3 K | 0.0505 K | tt at -40, 27, 125 °C | agreement | model, extracted |
+| model_agreement_corners (own row) | ≤ 0.3 K | 0.0505, 0.0886, 0.0553 K | tt, ss_cold, ff_hot | agreement | model, extracted |
 | comparator_delay (own row) | ≤ 40 ns | 30.1, 30.3, 29.6 ns | tt, ss_cold, ff_hot | comparator_delay | extracted |
 | comparator_delay_spread (own row) | ≤ 20 ns | 5.9, 7.7, 5.6 ns | tt, ss_cold, ff_hot | comparator_delay | extracted |
-| code_linearity (own row) | ≤ 0.05 % | 0.0004, 0.0001, 0.0039 % | tt, ss_cold, ff_hot | code_linearity | extracted |
+| code_linearity (own row) | ≤ 0.05 % | 0.0003, 0.0001, 0.0039 % | tt, ss_cold, ff_hot | code_linearity | extracted |
 | trim_code_spare (own row) | ≥ 2 codes | 14, 8, 10 | tt, ss_cold, ff_hot | model | model |
-| trim_code_spare_mismatch (own row) | ≥ 2 codes | no figure (samples 6 and 9); fewest 11 over the other 14 | tt | model | model |
-| trim_error_corrected (own stretch row) | ≤ 0.5 K | 0.184, 0.190, 0.225 K | tt, ss_cold, ff_hot | model | model |
+| trim_code_spare_mismatch (own row) | ≥ 2 codes | no figure (samples 7, 11, 13 and 16); fewest 11 over the other 12 | tt | model | model |
+| trim_error_corrected (own stretch row) | ≤ 0.5 K | 0.173, 0.190, 0.222 K | tt, ss_cold, ff_hot | model | model |
 | logic_mismatches | 0 | 0 (223 666 checks, 68 conversions) | none | logic | logic |
 | logic_reset_unknowns | 0 | 0 (9698 checks) | none | logic | logic |
 | flow_setup_slack | ≥ 0 ns | 10.851 ns (slow), 11.773 ns (fast) | slow, fast | flow | routed |
@@ -108,14 +111,15 @@ runs outside CI are written up in WURL-RAMP crossings.
 | flow_violations | 0 | 0 | none | flow | routed |
 
 The stretch rows untrimmed_spread, ota_offset and
-trim_error_corrected_mismatch gave no figure for the same two samples.
+trim_error_corrected_mismatch gave no figure for the same four samples.
 `signoff/pending` lists what is open: the five rows without a figure
-above, the ripple margin of the design review (0.1 K over sixteen phases at
+above, the trim fault that the faults check did not catch, the ripple margin of the design review (0.1 K over sixteen phases at
 each corner's own code, not yet run in full on the filtered design), the
 sequencer's current target of DR1, the plan's 2 µs start-up target, the
-untrimmed spread (stretch), an own rule check, and the power-down mode,
-which is not built. The five rows were added to it after the run of this
-section, and no CI run has been made with them.
+untrimmed spread (stretch), an own rule check, the CI budget, and the
+power-down mode, which is not built. The trim fault's row and the new
+sample numbers were written into it after the run of this section, and no
+CI run has been made with them.
 
 ## 3. Tools
 
@@ -177,13 +181,14 @@ The CPU time of each bench was not collected in the run of section 2. The
 times below come from the CI run of commit c9aa232, before the larger trim,
 the redrawn core and the rail filters, on 8 cores with one thread a run. In
 the run of section 2 the ripple run at ss_cold and the cold conversion ran
-for 30 minutes without finishing, and a conversion at ss_cold took about
-23 CPU-minutes against 10.2 before, so the present front end is slower at
-ss_cold and the total below no longer holds. The run of section 2 took
-47.5 minutes and 258 CPU-minutes (user and system time of `.ci/run`), over
-the 200 CPU-minutes that a 2-core landing allows, with the three runs that
-signoff stopped at 30 minutes counted. The CI run of c9aa232 took 49.2
-minutes and 150.8 CPU-minutes, builds and pytest included.
+for 30 minutes without finishing, and in the CI run of 122ef4a a conversion
+at ss_cold took about 23 CPU-minutes against 10.2 before, so the present
+front end is slower at ss_cold and the total below no longer holds. The run
+of section 2 took 45.2 minutes and 259.6 CPU-minutes (user and system time
+of `.ci/run`), over the 200 CPU-minutes that a 2-core landing allows, with
+the two runs that signoff stopped at 30 minutes counted. The CI run of
+c9aa232 took 49.2 minutes and 150.8 CPU-minutes, builds and pytest
+included.
 
 | Bench | Runs | CPU-minutes (c9aa232) |
 |---|---|---|
