@@ -572,3 +572,5 @@ but not the trim fault, whose model run at ff_hot found no operating point
 4.31 and 2.85 us at tt, ss_cold and ff_hot over its five VDDA ramps. The run of 4eec024, whose
 figures are the README's results, took 45.2 minutes and 259.6 CPU-minutes,
 and that of 0075272 238.6 CPU-minutes.
+A CI run of d7b9953, with the trim fault in ``signoff/pending``, ended
+SIGNOFF OPEN for the macro and took 50.2 minutes and 283.1 CPU-minutes.

@@ -73,7 +73,10 @@ minutes, and trim_error_mismatch and trim_code_spare_mismatch, because
 mismatch samples 7, 13 and 16 of the model bench stopped at the
 comparator's output jump and sample 11 found no operating point (section
 30). These are open faults of the present front end, not settled here, and
-each stands in `signoff/pending`, the trim fault among them.
+each stands in `signoff/pending`, the trim fault among them. A CI run of
+d7b9953, which adds that row and the documents to 4eec024, ended SIGNOFF
+OPEN for the macro with the same figures, and `.ci/run` exited 0 (50.2
+minutes, 283.1 CPU-minutes).
 
 The figures below come from that run. Extracted is a whole-circuit or
 front-end run with the PTAT core as its extracted netlist (capacitance only)
@@ -118,8 +121,8 @@ each corner's own code, not yet run in full on the filtered design), the
 sequencer's current target of DR1, the plan's 2 µs start-up target, the
 untrimmed spread (stretch), an own rule check, the CI budget, and the
 power-down mode, which is not built. The trim fault's row and the new
-sample numbers were written into it after the run of this section, and no
-CI run has been made with them.
+sample numbers were written into it after the run of this section, and the
+run of d7b9953 took them in.
 
 ## 3. Tools
 
