@@ -138,9 +138,9 @@ wrdata ramp_temp.txt i(vhold) v(xdut.xafe.xafe.vbe)
 * a few uV, and a DC sweep whose step lands in that span stopped with
 * 'timestep too small' in one sample of 16, so the sweep is a transient, slow
 * enough that the delay moves the level by well under 0.1 mV. Its step is
-* at most 0.25 us. On the reworked core the output's jump still stops some
-* draws with 'timestep too small': with 1 us steps samples 6, 14 and 15 of
-* 16, with 0.25 us steps samples 7, 13 and 16. The delay runs
+* at most 0.25 us. On the present core the output's jump still stops
+* samples 7, 13 and 16 of 16 with 'timestep too small' (WURL-RAMP design
+* failures, section 30). The delay runs
 * at codes 0 and 31, the two ends of the ramp slope, and starts 0.3 us of
 * ramp below the trip level, which leaves the comparator's first stage time
 * to settle onto the slope.

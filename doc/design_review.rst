@@ -593,7 +593,7 @@ runs of the same corner and draw.
      - ``make ripple-phases``; pytest of the phase choice
    * - DR21
      - Slow VDDA ramps (3 to 20 us): the start-up let go before the OTA's
-       bias, and settling took up to 9.3 us.
+       bias; settling took up to 9.3 us.
      - serious
      - Release pair on the PTAT balance; MSL lifts nbias while injecting.
-     - startup row, five ramps
+     - startup row, five ramps (CI of d7b9953)
